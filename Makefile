@@ -1,0 +1,80 @@
+# plumsar build
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+PDK         ?= sky130A
+XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BUILD       := build
+NETLIST     := $(BUILD)/netlist
+LEAVES      := cdac bitswitch topswitch comparator phases
+
+export PDK_ROOT PDK
+# Yosys's abc can hang with a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all netlists demo test unit rtl-test gate-test signoff clean
+
+all: demo
+
+
+.SECONDEXPANSION:
+
+netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES))) $(NETLIST)/sar_logic.spice
+
+# leaf cells from xschem; xschem needs a ~/.xschem even with an empty HOME
+$(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	cd cells/$* && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST)) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# SAR logic on the kit's standard cells
+$(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
+	@mkdir -p $(BUILD)
+	yosys -q -c scripts/synth.tcl > $(BUILD)/synth.log 2>&1 || { tail -20 $(BUILD)/synth.log; exit 1; }
+
+$(NETLIST)/sar_logic.spice: $(BUILD)/logic_synth/sar_logic.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl -lib $(CELLS_SPICE) -o $@ $<
+
+# one conversion in each range at typical
+DEMO := $(BUILD)/demo
+demo: netlists
+	@mkdir -p $(DEMO)
+	{ echo "* plumsar demo at typical"; \
+	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".include $(CELLS_SPICE)"; \
+	  for cell in $(LEAVES); do echo ".include $(abspath $(NETLIST))/$$cell.spice"; done; \
+	  echo ".param vdd=1.8 vddd=1.8 vref=0.9"; \
+	  echo ".temp 27"; \
+	  sed -e 1d -e 's#^\.include plumsar_bench.spice#.include $(abspath benches)/plumsar_bench.spice#' benches/demo.sp; \
+	} > $(DEMO)/run.sp
+	cd $(DEMO) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	tclsh scripts/read_codes.tcl --mode function --expect 2 --file $(DEMO)/conversions.dat \
+	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
+
+# own tests, then the sign-off
+test: unit rtl-test gate-test signoff
+
+unit:
+	tclsh tests/all.tcl
+
+rtl-test:
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wno-timescale -o $(BUILD)/rtl/sar_logic_tb.vvp tests/rtl/sar_logic_tb.sv rtl/sar_logic.sv
+	vvp -n $(BUILD)/rtl/sar_logic_tb.vvp
+
+# the same testbench on the synthesised netlist
+CELLS_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+gate-test: $(BUILD)/logic_synth/sar_logic.v
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL \
+	  -o $(BUILD)/rtl/sar_logic_gate.vvp tests/rtl/sar_logic_tb.sv $< \
+	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
+
+signoff: netlists
+	signoff run signoff/plumsar.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,48 @@
+* plumsar dc: four DC inputs in each range
+
+.include plumsar_bench.spice
+
+* input of each conversion, volts of Vd
+.param vd0=-0.8713 vd1=-0.2537 vd2=0.4012 vd3=0.8873 vd4=-1.183 vd5=-0.5561 vd6=0.1877 vd7=1.1609
+
+vinp inp_src 0 pwl(
++ 0 {0.6+vd0/2}
++ 1075n {0.6+vd0/2} 1080n {0.6+vd1/2}
++ 2075n {0.6+vd1/2} 2080n {0.6+vd2/2}
++ 3075n {0.6+vd2/2} 3080n {0.6+vd3/2}
++ 4075n {0.6+vd3/2} 4080n {0.6+vd4/2}
++ 5075n {0.6+vd4/2} 5080n {0.6+vd5/2}
++ 6075n {0.6+vd5/2} 6080n {0.6+vd6/2}
++ 7075n {0.6+vd6/2} 7080n {0.6+vd7/2}
++ )
+vinn inn_src 0 pwl(
++ 0 {0.6-vd0/2}
++ 1075n {0.6-vd0/2} 1080n {0.6-vd1/2}
++ 2075n {0.6-vd1/2} 2080n {0.6-vd2/2}
++ 3075n {0.6-vd2/2} 3080n {0.6-vd3/2}
++ 4075n {0.6-vd3/2} 4080n {0.6-vd4/2}
++ 5075n {0.6-vd4/2} 5080n {0.6-vd5/2}
++ 6075n {0.6-vd5/2} 6080n {0.6-vd6/2}
++ 7075n {0.6-vd6/2} 7080n {0.6-vd7/2}
++ )
+vrange range_src 0 pwl(0 0 4075n 0 4075.5n {vddd})
+vripple vddd_ripple 0 0
+
+.control
+set num_threads=1
+* KLU and device bypass for speed. trtol stays at its default: a looser one
+* let the latch regenerate in steps too coarse to decide a 1 LSB input.
+option klu bypass=1
+save v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inp_src) v(inn_src) v(range_src) 
+tran 1n 8125n 0 5n
+
+* codes are read by scripts/read_codes.tcl
+linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inp_src) v(inn_src) v(range_src)
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat all
+rusage time
+.endc
+.end

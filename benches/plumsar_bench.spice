@@ -1,0 +1,51 @@
+* plumsar in its bench: package, sources and loads
+
+.include ../spice/plumsar.spice
+
+* supplies, each pin through 1 ohm and 1 nH
+vdda_src vdda_s 0 {vdd}
+rdda vdda_s vdda_r 1
+ldda vdda_r vdda 1n
+rssa 0 vssa_r 1
+lssa vssa_r vssa 1n
+* vddd_ripple is driven by each deck: quiet, or the ripple source
+vddd_src vddd_s vddd_ripple {vddd}
+rddd vddd_s vddd_r 1
+lddd vddd_r vddd 1n
+rssd 0 vssd_r 1
+lssd vssd_r vssd 1n
+
+* reference through 50 ohm
+vref_src vref_s 0 {vref}
+rref vref_s vref 50
+
+* inputs through 200 ohm; each deck drives inp_src, inn_src and range_src
+rinp inp_src vinp 200
+rinn inn_src vinn 200
+
+* clock and logic inputs through 50 ohm with 0.5 ns edges
+* Reset is released at 100 ns and start rises at 110 ns, so the first
+* conversion's cycle 0 begins at the clock edge at 125 ns.
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 30.75n 62.5n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 110n 0 110.5n {vddd})
+rstart start_src start 50
+rrange range_src range 50
+
+xdut vinp vinn vref vdda vssa vddd vssd clk rst_n start range
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done plumsar
+
+* output pins drive 20 fF each
+cdata9 data9 0 20f
+cdata8 data8 0 20f
+cdata7 data7 0 20f
+cdata6 data6 0 20f
+cdata5 data5 0 20f
+cdata4 data4 0 20f
+cdata3 data3 0 20f
+cdata2 data2 0 20f
+cdata1 data1 0 20f
+cdata0 data0 0 20f
+cdone done 0 20f

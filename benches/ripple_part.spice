@@ -1,0 +1,33 @@
+* plumsar ripple, one part: a quiet conversion, then four with 50 mVpp at 4.7 MHz on vddd
+* The wrapper deck sets ext (0 normal, 1 extended) and phase (degrees) before
+* including this file.
+
+.include plumsar_bench.spice
+
+* half an LSB above the code-512 transition of the range
+.param vdmid = {ext ? 1.17m : 0.88m}
+vinp inp_src 0 {0.6 + vdmid/2}
+vinn inn_src 0 {0.6 - vdmid/2}
+vrange range_src 0 {ext * vddd}
+
+* ripple on vddd from the end of the quiet conversion
+vripple_on ripple_on 0 pwl(0 0 1075n 0 1075.5n 1)
+bripple vddd_ripple 0 v = 25m * sin(2 * pi * 4.7e6 * time + phase * pi / 180) * v(ripple_on)
+
+.control
+set num_threads=1
+* KLU and device bypass for speed. trtol stays at its default: a looser one
+* let the latch regenerate in steps too coarse to decide a 1 LSB input.
+option klu bypass=1
+save v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inp_src) v(inn_src) v(range_src) v(ripple_on)
+tran 1n 5125n 0 5n
+
+* codes are read by scripts/read_codes.tcl
+linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inp_src) v(inn_src) v(range_src) v(ripple_on)
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat all
+rusage time
+.endc

@@ -1,0 +1,163 @@
+* plumsar top level: 10-bit 1 MS/s differential SAR ADC macro
+
+.include ../build/netlist/sar_logic.spice
+
+.subckt plumsar vinp vinn vref vdda vssa vddd vssd clk rst_n start range
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done
+
+* substrate: one node under every NMOS and every logic cell
+* Taps every 15 um of both grounds, about 200 of each at 1 kohm, give about 5 ohm to each ground.
+rsuba vsub vssa 5
+rsubd vsub vssd 5
+
+* decoupling
+* About 100 pF on vdda and 55 pF on vddd. The 6 ohm in series damps each bank
+* against the 1 nH package (Z0 about 3 ohm), so supply steps settle without ringing.
+xdecapa vssa vdda_dc vssa vsub sky130_fd_pr__nfet_01v8 w=20 l=20
++ ad=5.8 as=5.8 pd=40.58 ps=40.58 m=30
+rdecapa vdda vdda_dc 6
+xdecapd vssd vsub vddd_dc vddd_dc sky130_fd_sc_hd__decap_12 m=1000
+rdecapd vddd vddd_dc 6
+* 18 pF of MIM on vref holds it through each trial's charge step
+xdecapr vref_dc vssa sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=10
+rdecapr vref vref_dc 1
+
+* SAR logic on vddd
+xlogic clk rst_n start range comp trkt cmp_en
++ s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
++ up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
++ un10 un9 un8 un7 un6 un5 un4 un3 un2 un1 un0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done vddd vssd vsub sar_logic
+* select lines run about 100 um from the logic to the switch drivers
+cws10 s10 vsub 8f
+cwup10 up10 vsub 8f
+cwun10 un10 vsub 8f
+cws9 s9 vsub 8f
+cwup9 up9 vsub 8f
+cwun9 un9 vsub 8f
+cws8 s8 vsub 8f
+cwup8 up8 vsub 8f
+cwun8 un8 vsub 8f
+cws7 s7 vsub 8f
+cwup7 up7 vsub 8f
+cwun7 un7 vsub 8f
+cws6 s6 vsub 8f
+cwup6 up6 vsub 8f
+cwun6 un6 vsub 8f
+cws5 s5 vsub 8f
+cwup5 up5 vsub 8f
+cwun5 un5 vsub 8f
+cws4 s4 vsub 8f
+cwup4 up4 vsub 8f
+cwun4 un4 vsub 8f
+cws3 s3 vsub 8f
+cwup3 up3 vsub 8f
+cwun3 un3 vsub 8f
+cws2 s2 vsub 8f
+cwup2 up2 vsub 8f
+cwun2 un2 vsub 8f
+cws1 s1 vsub 8f
+cwup1 up1 vsub 8f
+cwun1 un1 vsub 8f
+cws0 s0 vsub 8f
+cwup0 up0 vsub 8f
+cwun0 un0 vsub 8f
+cwclk clk vsub 40f
+cwtrkt trkt vsub 8f
+cwcmpen cmp_en vsub 8f
+
+* clocks on vdda
+xphases clk cmp_en trkt clkc trka vdda vssa vsub phases
+cwclkc clkc vsub 15f
+cwtrka trka vsub 15f
+
+* capacitor DAC
+xcdac topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 cdac
+* Top-plate rows in metal4 over the array and the runs to the comparator and topswitch.
+cwtopp topp vsub 40f
+cwtopn topn vsub 40f
+* Bottom-plate strips in metal3 load each group by about 0.2 fF a unit, plus 5 fF of route
+* to its switch. The route also couples 0.2 fF into its own top plate, below the 0.26 fF
+* that would cost C0 0.1 LSB.
+cwbp0 bp0 vsub 5.2f
+ccbp0 bp0 topp 0.2f
+cwbn0 bn0 vsub 5.2f
+ccbn0 bn0 topn 0.2f
+cwbp1 bp1 vsub 5.4f
+ccbp1 bp1 topp 0.2f
+cwbn1 bn1 vsub 5.4f
+ccbn1 bn1 topn 0.2f
+cwbp2 bp2 vsub 5.8f
+ccbp2 bp2 topp 0.2f
+cwbn2 bn2 vsub 5.8f
+ccbn2 bn2 topn 0.2f
+cwbp3 bp3 vsub 6.6f
+ccbp3 bp3 topp 0.2f
+cwbn3 bn3 vsub 6.6f
+ccbn3 bn3 topn 0.2f
+cwbp4 bp4 vsub 8.2f
+ccbp4 bp4 topp 0.2f
+cwbn4 bn4 vsub 8.2f
+ccbn4 bn4 topn 0.2f
+cwbp5 bp5 vsub 11.4f
+ccbp5 bp5 topp 0.2f
+cwbn5 bn5 vsub 11.4f
+ccbn5 bn5 topn 0.2f
+cwbp6 bp6 vsub 17.8f
+ccbp6 bp6 topp 0.2f
+cwbn6 bn6 vsub 17.8f
+ccbn6 bn6 topn 0.2f
+cwbp7 bp7 vsub 30.6f
+ccbp7 bp7 topp 0.2f
+cwbn7 bn7 vsub 30.6f
+ccbn7 bn7 topn 0.2f
+cwbp8 bp8 vsub 56.2f
+ccbp8 bp8 topp 0.2f
+cwbn8 bn8 vsub 56.2f
+ccbn8 bn8 topn 0.2f
+cwbp9 bp9 vsub 107.4f
+ccbp9 bp9 topp 0.2f
+cwbn9 bn9 vsub 107.4f
+ccbn9 bn9 topn 0.2f
+cwbp10 bp10 vsub 5.2f
+ccbp10 bp10 topp 0.2f
+cwbn10 bn10 vsub 5.2f
+ccbn10 bn10 topn 0.2f
+
+* bottom-plate switches, sized by group weight
+xswp10 vinp vref bp10 s10 up10 vdda vssa vsub bitswitch weight=1
+xswn10 vinn vref bn10 s10 un10 vdda vssa vsub bitswitch weight=1
+xswp9 vinp vref bp9 s9 up9 vdda vssa vsub bitswitch weight=512
+xswn9 vinn vref bn9 s9 un9 vdda vssa vsub bitswitch weight=512
+xswp8 vinp vref bp8 s8 up8 vdda vssa vsub bitswitch weight=256
+xswn8 vinn vref bn8 s8 un8 vdda vssa vsub bitswitch weight=256
+xswp7 vinp vref bp7 s7 up7 vdda vssa vsub bitswitch weight=128
+xswn7 vinn vref bn7 s7 un7 vdda vssa vsub bitswitch weight=128
+xswp6 vinp vref bp6 s6 up6 vdda vssa vsub bitswitch weight=64
+xswn6 vinn vref bn6 s6 un6 vdda vssa vsub bitswitch weight=64
+xswp5 vinp vref bp5 s5 up5 vdda vssa vsub bitswitch weight=32
+xswn5 vinn vref bn5 s5 un5 vdda vssa vsub bitswitch weight=32
+xswp4 vinp vref bp4 s4 up4 vdda vssa vsub bitswitch weight=16
+xswn4 vinn vref bn4 s4 un4 vdda vssa vsub bitswitch weight=16
+xswp3 vinp vref bp3 s3 up3 vdda vssa vsub bitswitch weight=8
+xswn3 vinn vref bn3 s3 un3 vdda vssa vsub bitswitch weight=8
+xswp2 vinp vref bp2 s2 up2 vdda vssa vsub bitswitch weight=4
+xswn2 vinn vref bn2 s2 un2 vdda vssa vsub bitswitch weight=4
+xswp1 vinp vref bp1 s1 up1 vdda vssa vsub bitswitch weight=2
+xswn1 vinn vref bn1 s1 un1 vdda vssa vsub bitswitch weight=2
+xswp0 vinp vref bp0 s0 up0 vdda vssa vsub bitswitch weight=1
+xswn0 vinn vref bn0 s0 un0 vdda vssa vsub bitswitch weight=1
+* input and reference runs past all eleven switches of a half
+cwvinp vinp vsub 60f
+cwvinn vinn vsub 60f
+cwvref vref vsub 80f
+
+* top-plate switch
+xtopswitch topp topn vref trka vdda vssa vsub topswitch
+
+* comparator
+xcomparator topp topn clkc comp vdda vssa vsub comparator
+cwcomp comp vsub 5f
+
+.ends plumsar

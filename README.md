@@ -1,0 +1,61 @@
+# plumsar
+
+plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for the digital controller of a DC/DC converter. It samples on the bottom plates of a binary capacitor DAC of cap_mim_m3_1 units, switches the DAC set-and-down between vref and vssa, and decides with a double-tail comparator. The range pin selects the normal input range of ±Vref or the extended range of ±4/3 Vref. In the extended range only the two largest groups of each DAC half (768 of 1024 units) sample the input, while C7 and C5 sample vref and the rest of the low quarter samples vssa, which keeps the comparator common mode where it is in the normal range.
+
+```
+ vinp --[bitswitch x11]-- bottom plates --+ cdac p half -- topp --+--[topswitch]-- vref
+                                          |                       +-- comparator -- comp --+
+ vinn --[bitswitch x11]-- bottom plates --+ cdac n half -- topn --+        ^ clkc          |
+        ^ s, up, un (11 groups each)                                       |               v
+        +------------------------------------------- phases <-- trkt, cmp_en -- sar_logic --> data[9:0], done
+                                                                  clk, rst_n, start, range -->^
+```
+
+A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s.
+
+## Results
+
+Every figure below comes from a schematic simulation of the whole converter or of a block on the kit's transistors, made by `signoff sim signoff/plumsar.toml BENCH --corner CORNER` (mismatch runs add `--samples 30`). Nothing is drawn or extracted yet. The specification's rows that are not met or not built are listed in [signoff/pending](signoff/pending).
+
+RESULTS_TABLE
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
+| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run signoff/plumsar.toml` |
+
+`signoff` is the project's sign-off command and is needed for `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of signoff/pending are open it ends with SIGNOFF OPEN.
+
+The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd), xschem, ngspice, Yosys with read_slang, Icarus Verilog, GNU make and tclsh 8.6 with tcllib. `.ci/run` installs the Debian packages among them and checks for the rest.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | input | differential input, common mode 0.6 V |
+| vref | input | 0.9 V reference; the negative reference is vssa |
+| vdda, vssa | supply | analog supply, 1.7 V to 1.9 V |
+| vddd, vssd | supply | digital supply, 1.7 V to 1.9 V, logic only |
+| clk | input | 16 MHz, duty cycle 45 % to 55 % |
+| rst_n | input | asynchronous reset, active low |
+| start | input | conversion request, taken at a rising clk edge |
+| range | input | 0 normal (±0.9 V), 1 extended (±1.2 V); taken at cycle 0 |
+| data[9:0] | output | result in offset binary, valid from done until the next done |
+| done | output | high for one clk cycle per result |
+
+The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - vinn and an LSB of 1.758 mV (normal) or 2.344 mV (extended).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | xschem schematics of the leaf cells: cdac, bitswitch, topswitch, comparator, phases |
+| spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates |
+| rtl/ | sar_logic in SystemVerilog |
+| benches/ | ngspice benches: function, dc, ripple, offset, noise, block benches and the demo |
+| scripts/ | Yosys synthesis, the netlist converter, the code reader and the ripple runner (Tcl) |
+| tests/ | tcltest files, the RTL testbench and test inputs (tests/cases) |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design review and design notes |

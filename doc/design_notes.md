@@ -1,0 +1,58 @@
+# Design notes
+
+Each entry is a failure met while building plumsar, with its cause and the fix. Figures come from schematic simulation unless an entry says otherwise.
+
+## Whole converter
+
+**A 1 LSB decision went the wrong way with a loose truncation tolerance.** With `trtol=20` the extended-range conversion of 0.1877 V read 583 instead of 592, and the answer moved with every tolerance change. The waveforms showed the first stage correctly ahead by 44 mV at the drains while the latch, integrated in 0.3 ns steps, regenerated the other way. A run with a 50 ps maximum step and one at the default `trtol` both gave the right decision. The whole-converter decks keep the default `trtol` and use KLU and device bypass for speed instead.
+
+**The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. The remaining cost is real supply ringing, so the benches keep the package as specified.
+
+## Comparator
+
+**State-dependent load on the latch outputs.** The first SR latch was a NOR pair driven straight from the second-stage outputs lp and ln. Its input transistors load lp and ln with a Miller capacitance that depends on the state the latch holds, so the previous decision could tilt the next one. Two equal inverters now buffer lp and ln into a NAND latch, and both inverters sit in the same state during every reset. The offset bench now searches the trip point after a low and after a high decision and prints the difference as hysteresis.
+
+**Offset of the first pair.** With a 22 um² pair the offset sigma was 2.4 mV over 16 samples, and almost all of it came from the pair. A 45 um² pair (W 60 um, L 0.75 um) gives about 1.5 mV.
+
+**Drain overshoot at the start of evaluation.** Channel charge drawn into the large pair lifts dp and dn above vdda by up to 0.34 V at fast_hot, which slightly forward-biases the reset PMOS drain junctions. It is simulated in every run and left as it is.
+
+**Noise bench hold search.** A secant search for the drain hold voltage diverged, because the held node has a very high impedance. Bisection by count (32 steps through 1 Mohm) converges at every corner.
+
+**Offset bench preconditioning.** Setting the preconditioning step through the bottom-plate value at the operating point had no effect, because the operating point fixes the top plate. The step is applied at 1 ns in the transient.
+
+## Bottom-plate and top-plate switches
+
+**A weak pull-up is no delay.** The first bitswitch decoder overlapped branches at weights 64 and 1, because a weak pull-up starts its slow ramp at once. Each branch's turn-on now waits for a slow-falling node to cross a low-threshold inverter.
+
+**Equal thresholds at ss and -40 C.** The NAND PMOS and the inverter PMOS of the input branch turned on at the same level of sb, leaving -0.32 ns between the vssa and input branches at weight 1. A 2 um-long pull-up on the input-branch drive gives 0.64 ns.
+
+**Minimum length of pfet_01v8_lvt.** At L = 0.15 um ngspice stops with "could not find a valid modelname". The LVT PMOS switches use 0.35 um.
+
+**Time step in the phases bench.** Its transient stopped with "Timestep too small" at a clock edge with a 20 ps maximum step and runs with 50 ps.
+
+## SAR logic
+
+**Cell count.** The first synthesis gave 136 cells, mostly from gating up and un during tracking. The SAR register now holds the tracking pattern of up itself, so up is the register, un is its complement outside tracking, and bit 7 doubles as the registered range. That gives 114 cells.
+
+**Unknown pin directions in Yosys.** check saw every output as undriven until the kit's Liberty was read with `read_liberty -lib` before elaboration.
+
+**A tie cell behind a buffer.** insbuf ran before hilomap and buffered a constant. The order is now hilomap, opt_clean, insbuf.
+
+**Reset in Icarus.** rst_n driven to 0 at time zero makes no falling edge, so the flops never reset. The testbench starts rst_n at x.
+
+**Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
+
+## Noise bench
+
+The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it reads 0.153 mV at 0.70 V and 0.156 mV at 0.82 V (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic).
+
+The checks of the design review were run on the comparator before its output latch was rebuilt (the first stage is unchanged):
+
+| check | result |
+|---|---|
+| run without the bias | fails with "input pair not in saturation" (pair vds 43 uV, gain 3e-4) |
+| pair width doubled to 120 um | 0.153 to 0.110 mV at 0.70 V (ratio 1.39), 0.156 to 0.110 mV at 0.82 V (ratio 1.42) |
+| 2 k T gamma / (gm T_int), gm of one device 0.771 mS, T_int 1.96 ns | 0.070 mV (gamma 2/3) to 0.085 mV (gamma 1), so the deck's 0.156 mV is not within 30 % |
+| 4 k T gamma / (gm T_int), both devices of the pair counted | 0.121 mV with gamma 1 (deck 29 % higher) and 0.155 mV with the gamma of about 1.6 that the kit's model shows at this bias |
+
+The pair's channel noise is 98 % of the total. We read the second form as the right one for a differential pair, but the check as the review wrote it is not met, and it stays open.
