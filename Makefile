@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists demo test unit rtl-test gate-test signoff clean
+.PHONY: all netlists demo blocks test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -52,6 +52,15 @@ demo: netlists
 	cd $(DEMO) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	tclsh scripts/read_codes.tcl --mode function --expect 2 --file $(DEMO)/conversions.dat \
 	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
+
+# block benches of the switches and clocks at the three corners
+BLOCK_BENCHES := cdac bitswitch topswitch phases
+blocks: netlists
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in typical slow_cold fast_hot; do \
+	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff

@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} -20 40 0 0 {name=l7 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l8 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 200 0 0 {name=MNR
 L=0.15
-W="'max(0.42,10*weight/512)'"
+W="'max(0.42,30*weight/512)'"
 nf="'max(1,int(weight/128))'"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 200 200 0 0 {name=l11 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l12 sig_type=std_logic lab=vsub}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 40 0 0 {name=MPR
 L=0.35
-W="'max(0.42,40*weight/512)'"
+W="'max(0.42,120*weight/512)'"
 nf="'max(1,int(weight/64))'"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 2620 200 0 0 {name=l99 sig_type=std_logic lab=uu}
 C {devices/lab_pin.sym} 2660 200 0 0 {name=l100 sig_type=std_logic lab=vsub}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 40 0 0 {name=MP11
 L=0.5
-W="'max(0.42,0.7*weight/512)'"
+W="'max(0.42,2.1*weight/512)'"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 2840 40 0 0 {name=l103 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 2880 40 0 0 {name=l104 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 200 0 0 {name=MN11
 L=0.15
-W="'max(0.42,2*weight/512)'"
+W="'max(0.42,6*weight/512)'"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} 2840 200 0 0 {name=l107 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 2880 200 0 0 {name=l108 sig_type=std_logic lab=vsub}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 40 0 0 {name=MP12
 L=0.15
-W="'max(0.42,6*weight/512)'"
+W="'max(0.42,18*weight/512)'"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 3060 40 0 0 {name=l111 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 3100 40 0 0 {name=l112 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 200 0 0 {name=MN12
 L=0.15
-W="'max(0.42,2*weight/512)'"
+W="'max(0.42,6*weight/512)'"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -395,8 +395,9 @@ times the group capacitance stays under
 block bench, schematic). The wide PMOS fills
 the dead zone near 0.9 V at 1.7 V, and its
 2.4 um floor holds weights 1 and 2 as well.} -40 260 0 0 0.2 0.2 {}
-T {vref branch: tau about 1.1 ns
-on C9 at slow_cold
+T {vref branch: tau 0.42 ns on C9
+at slow_cold, near the vssa branch, so
+comparator kickback stays common mode
 (block bench, schematic)} 180 260 0 0 0.2 0.2 {}
 T {vssa branch: tau about
 0.3 ns on C9 at slow_cold

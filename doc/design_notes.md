@@ -6,6 +6,10 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **A 1 LSB decision went the wrong way with a loose truncation tolerance.** With `trtol=20` the extended-range conversion of 0.1877 V read 583 instead of 592, and the answer moved with every tolerance change. The waveforms showed the first stage correctly ahead by 44 mV at the drains while the latch, integrated in 0.3 ns steps, regenerated the other way. A run with a 50 ps maximum step and one at the default `trtol` both gave the right decision. The whole-converter decks keep the default `trtol` and use KLU and device bypass for speed instead.
 
+**Comparator kickback turned differential through the vref branch.** At slow_cold the input of 0.8873 V read 1020 (ideal 1016), and codes near both ends of the normal range spread outwards by 4 LSB, like a gain error. The waveforms of one conversion showed the cause. When clkc rises, the comparator pulls both top plates down together by about 10 mV, and that charge has to come back through the bottom-plate switches. The p half, mostly on vref, sat behind a vref branch with a 1.1 ns time constant, while the n half sat behind a 0.3 ns vssa branch. The p bottom plates dipped 9 mV and the n plates 3 mV, so a +1.9 mV input read -1.2 mV at the decision. The vref branch and its drivers are now three times wider (0.42 ns at slow_cold), and the same conversion reads 1016 with about 1 mV of kick left. A smaller kick from the comparator itself is the next step.
+
+**Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical (before the vref branch was widened), so most of the spread of the ripple bench comes from the same decision errors of 1 to 2 mV and not from vddd.
+
 **The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. The remaining cost is real supply ringing, so the benches keep the package as specified.
 
 ## Comparator
