@@ -34,17 +34,18 @@ proc ripple::deck {title header netlist part_file extended phase} {
         ".end"] \n]
 }
 
-# Starts every part, waits for all of them and fails on any that failed
+# Runs every part at once, waits for all of them and fails on any that failed
 proc ripple::run_parts {directory root} {
     variable parts
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set part_file [file join $root benches ripple_part.spice]
 
-    set running {}
+    set commands {}
     foreach {name extended phase} $parts {
         set folder [file join $directory $name]
         file mkdir $folder
+        file delete [file join $folder status]
         set channel [open [file join $folder run.sp] w]
         puts $channel [deck "$name" $header $netlist $part_file $extended $phase]
         close $channel
@@ -52,24 +53,18 @@ proc ripple::run_parts {directory root} {
         set channel [open [file join $folder .spiceinit] w]
         puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
         close $channel
-        set pid [exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > status" &]
-        lappend running $name $pid
+        lappend commands "(cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > status) &"
     }
 
-    # bounded wait: 240 polls of 5 s
-    foreach {name pid} $running {
+    # One shell starts the parts and waits for them; signoff's own time-out covers a hang.
+    exec sh -c "[join $commands { }] wait"
+
+    foreach {name extended phase} $parts {
         set status_file [file join $directory $name status]
-        for {set poll 0} {$poll < 240 && ![file exists $status_file]} {incr poll} {
-            after 5000
-        }
         if {![file exists $status_file]} {
-            error "$name did not finish"
+            error "$name left no exit status"
         }
-    }
-    # let the shells finish writing their status
-    after 200
-    foreach {name pid} $running {
-        set channel [open [file join $directory $name status] r]
+        set channel [open $status_file r]
         set status [string trim [read $channel]]
         close $channel
         if {$status ne "0"} {
