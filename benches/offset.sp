@@ -46,12 +46,8 @@ set steps = 15
 * low and once after one that left it high, so a memory of the previous
 * decision shows up as hysteresis rather than hiding inside the offset.
 foreach cmv 0.70 0.82
-  foreach previous low high
-    if $previous eq low
-      let sign = 1
-    else
-      let sign = -1
-    end
+  * sign 1 leaves comp low before the decision under test, -1 leaves it high
+  foreach sign 1 -1
     * trip-point search by bisection
     * A first decision at about 95 mV below or above the trip point sets comp.
     * The bottom plates then step back at the rising clk edge, as the DAC
@@ -67,8 +63,8 @@ foreach cmv 0.70 0.82
       let vn = $cmv - $middle/2
       alter vsetp dc = $&vp
       alter vsetn dc = $&vn
-      let bp = 0.45 - sign*$kick
-      let bn = 0.45 + sign*$kick
+      let bp = 0.45 - $sign*$kick
+      let bn = 0.45 + $sign*$kick
       alter @vbotp[pwl] = [ 0 0.45 1n 0.45 1.5n $&bp 36.75n $&bp 37.25n 0.45 ]
       alter @vbotn[pwl] = [ 0 0.45 1n 0.45 1.5n $&bn 36.75n $&bn 37.25n 0.45 ]
       tran 10p 110n 0 0.1n
@@ -76,8 +72,8 @@ foreach cmv 0.70 0.82
       meas tran after find v(q) at=101n
       meas tran held find v(comp) at=109n
       let logic = v(vdda)[0]/2
-      if sign*(before - logic) gt 0
-        echo "error: the first decision did not set comp $previous"
+      if $sign*(before - logic) gt 0
+        echo "error: the first decision did not set comp"
         quit 1
       end
       if abs(held - after) gt logic
@@ -96,7 +92,11 @@ foreach cmv 0.70 0.82
       echo "error: trip point outside the search range"
       quit 1
     end
-    set trip_$previous = "$&trip"
+    if $sign gt 0
+      set trip_low = "$&trip"
+    else
+      set trip_high = "$&trip"
+    end
   end
   let offset = ($trip_low + $trip_high)/2
   let hysteresis = $trip_high - $trip_low

@@ -12,9 +12,22 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. The remaining cost is real supply ringing, so the benches keep the package as specified.
 
+## Run times
+
+Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plan allows 12 CPU minutes a run at slow_cold, and that is not met yet.
+
+| bench | corner | CPU seconds | run |
+|---|---|---|---|
+| dc, 8 conversions | slow_cold | 1306 | full sign-off run, up to 31 ngspice processes on 8 cores |
+| ripple, each of four parts of 5 conversions | slow_cold | 1048 to 1076 | same run |
+| function, 6 conversions | typical | 899 | same run |
+| dc, 8 conversions | slow_cold | 721 | `signoff sim` with 5 other ngspice runs beside it, before the vref branch was widened |
+
+The CPU time of the same deck grows by almost a factor of two when the machine is oversubscribed, so the figures of the full run overstate the cost of a run on its own. Even so, one conversion costs 80 to 150 CPU seconds: about 2,100 BSIM4 transistors, 1,300 of them in the logic, are evaluated at 2,000 to 3,000 time points, and two thirds of those time points are spent on the package inductors ringing after each clock edge. A full sign-off run took 27 minutes on 8 cores. On a 2-core machine it would take about three times as long.
+
 ## Comparator
 
-**State-dependent load on the latch outputs.** The first SR latch was a NOR pair driven straight from the second-stage outputs lp and ln. Its input transistors load lp and ln with a Miller capacitance that depends on the state the latch holds, so the previous decision could tilt the next one. Two equal inverters now buffer lp and ln into a NAND latch, and both inverters sit in the same state during every reset. The offset bench now searches the trip point after a low and after a high decision and prints the difference as hysteresis.
+**Latch loading that depended on the held state.** The first SR latch was a NOR pair driven straight from the second-stage outputs lp and ln, and its input transistors load lp and ln with a Miller capacitance that depends on the state the latch holds. It was suspected while chasing a wrong decision, and was not the cause (the kickback entry above is), but we kept the fix because it removes a path for the previous decision to tilt the next one. Two equal inverters now buffer lp and ln into a NAND latch, and both inverters sit in the same state during every reset. The offset bench now searches the trip point after a low and after a high decision and prints the difference as hysteresis, which is below 0.02 mV in all 30 mismatch samples at typical. The hysteresis of the first latch was not measured.
 
 **Offset of the first pair.** With a 22 um² pair the offset sigma was 2.4 mV over 16 samples, and almost all of it came from the pair. A 45 um² pair (W 60 um, L 0.75 um) gives about 1.5 mV.
 
@@ -60,3 +73,18 @@ The checks of the design review were run on the comparator before its output lat
 | 4 k T gamma / (gm T_int), both devices of the pair counted | 0.121 mV with gamma 1 (deck 29 % higher) and 0.155 mV with the gamma of about 1.6 that the kit's model shows at this bias |
 
 The pair's channel noise is 98 % of the total. We read the second form as the right one for a differential pair, but the check as the review wrote it is not met, and it stays open.
+
+## One conversion read at typical
+
+The waveforms of one normal-range conversion of Vd = 0.4012 V at typical were read from a transient of the whole converter (schematic, the bench of the function deck with constant inputs, first conversion after reset). They follow the planned sequence:
+
+| event | time | expected |
+|---|---|---|
+| trka falls (sampling instant) | 407.0 ns | falling clk edge of cycle 4 at 406.25 ns |
+| up9 rises, un9 falls, s9 falls | 438.1, 438.5, 438.6 ns | rising clk edge of cycle 5 at 437.5 ns |
+| clkc rises | 2.18 to 2.33 ns after each falling clk edge of cycles 5 to 14, 10 pulses | |
+| clkc falls | 2.78 to 2.98 ns after the capturing rising edge | 2 ns to 4 ns |
+| comp changes | 1.8 to 2.3 ns after clkc rises, held through each reset | |
+| done rises | 1063.15 ns | rising clk edge of cycle 15 at 1062.5 ns |
+
+The code was 740, the ideal code. Over the conversion vdda stayed within 1.791 V to 1.804 V, vddd within 1.790 V to 1.804 V and vssa within -6.6 mV to +4.9 mV. vref dips by up to 24 mV when the large groups switch and is back within 0.1 mV before the comparator fires. topp ran from 0.29 V to 1.02 V and topn from 0.60 V to 0.95 V.
