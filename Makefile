@@ -16,7 +16,6 @@ export TMPDIR := /tmp
 
 all: demo
 
-
 .SECONDEXPANSION:
 
 netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES))) $(NETLIST)/sar_logic.spice

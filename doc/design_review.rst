@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had taken no part in it and were given only the specification and the plan. They worked concrete cases through it by hand from the kit's model cards and reported only faults they could show. The plan was changed as listed here, and no limit of the specification was eased. The last column says whether the covering test or run exists in this project yet.
+The plumsar architecture was reviewed before any circuit work, against the specification alone, by working concrete cases through it by hand from the kit's model cards. Only faults that could be shown with a failing case were reported. The architecture was changed as listed here, and no limit of the specification was eased. The last column says whether the covering test or run exists in this project yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work by reviewers who had taken no part
      - serious
      - Every whole-converter run stays under 12 CPU minutes at slow_cold and prints its CPU seconds. vddd is decoupled on the macro and each supply pin has 1 ohm in series. A ripple deck that still runs over is split into two processes.
      - cpu_s of each whole-converter bench at slow_cold; CI wall time
-     - partly done: CPU seconds under Run times in the design notes
+     - open: every whole-converter run prints its CPU seconds, and the runs take more than 12 minutes (Run times in the design notes)
    * - R5
      - The comparator common mode differed by 0.14 V between ranges, so the worst offset and noise point was never measured.
      - moderate
@@ -62,7 +62,7 @@ The plan was reviewed before any circuit work by reviewers who had taken no part
      - noise bench against 2 k T gamma / (gm T_int); pair width doubled; a run without the bias must fail
      - partly done: under Noise bench in the design notes
    * - R9
-     - The mixed column of cdac could not be drawn clean at the plan's pitch.
+     - The mixed column of cdac could not be drawn clean at the first pitch of the architecture.
      - moderate
      - A uniform 2.48 um pitch both ways, each bit of the mixed column in one run.
      - DRC and LVS of the drawn cdac; DAC bench on the extracted array

@@ -12,7 +12,7 @@ rsubd vsub vssd 5
 
 * decoupling
 * About 100 pF on vdda and 55 pF on vddd. The 6 ohm in series damps each bank
-* against the 1 nH package (Z0 about 3 ohm), so supply steps settle without ringing.
+* against the 1 nH package (Z0 3 to 4 ohm), so supply steps settle without ringing.
 xdecapa vssa vdda_dc vssa vsub sky130_fd_pr__nfet_01v8 w=20 l=20
 + ad=5.8 as=5.8 pd=40.58 ps=40.58 m=30
 rdecapa vdda vdda_dc 6

@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 2420 -30 2 0 {name=l65 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2420 30 2 0 {name=l66 sig_type=std_logic lab=lpb}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l67 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l68 sig_type=std_logic lab=lp}
-T {equal inverters isolate lp and ln from the latch state, which otherwise gave mV of hysteresis} 2360 -80 0 0 0.2 0.2 {}
+T {equal inverters: the loads on lp and ln do not depend on the state the latch holds} 2360 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 260 0 0 {name=M30
 L=0.15
 W=0.5

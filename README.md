@@ -27,11 +27,11 @@ The table gives the figures of one full sign-off run (`make test` on a clean clo
 | dc_extended: four DC inputs | ±4 LSB | -3 to +1 LSB, worst at fast_hot | met |
 | ripple_normal: 50 mVpp at 4.7 MHz on vddd | ±2 LSB | -1 to +2 at typical, 0 to +1 at slow_cold, -1 to +4 at fast_hot | missed at fast_hot |
 | ripple_extended | ±2 LSB | -1 to +2 at typical, -1 to +2 at slow_cold, -3 to 0 at fast_hot | missed at fast_hot |
-| comparator_offset, sigma | 4 mV | 1.48 mV at typical over 30 samples (`signoff sim ... offset --corner typical`) | met on the schematic, not yet extracted |
+| comparator_offset, sigma | 4 mV | 1.48 mV at typical over 30 samples | met on the schematic, not yet extracted |
 | comparator_noise, estimate from .noise | 0.5 mV rms | 0.156 mV at fast_hot and 0.82 V common mode, the worst of 6 | met on the schematic, not yet extracted |
 | DNL, SNDR, model agreement, logic bench, logic flow | | not built | open |
 
-Other figures: the latency from the sampling instant to done is 656.1 ns (10.5 cycles, function run), the comparator decides 1 mV in 2.56 ns at typical (offset bench) and takes 16 uW at 10 decisions per microsecond, and the comparator's hysteresis between a previous low and high decision is below 0.02 mV. The codes of the ripple bench wander by 1 to 2 LSB from conversion to conversion even without ripple, which is why the ripple rows miss at fast_hot (see the design notes).
+Other figures: the latency from the sampling instant to done is 656.1 ns (10.5 cycles, function run), the comparator decides 1 mV in 2.56 ns at typical (offset bench) and takes 16 uW at 10 decisions per microsecond, and the comparator's hysteresis between a previous low and high decision is below 0.02 mV. The codes of a ripple part wander by 1 to 2 LSB from conversion to conversion even with the ripple switched off (typical, see the design notes), so much of what the ripple rows measure is that wander rather than the supply.
 
 ## Use
 

@@ -8,22 +8,22 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **Comparator kickback turned differential through the vref branch.** At slow_cold the input of 0.8873 V read 1020 (ideal 1016), and codes near both ends of the normal range spread outwards by 4 LSB, like a gain error. The waveforms of one conversion showed the cause. When clkc rises, the comparator pulls both top plates down together by about 10 mV, and that charge has to come back through the bottom-plate switches. The p half, mostly on vref, sat behind a vref branch with a 1.1 ns time constant, while the n half sat behind a 0.3 ns vssa branch. The p bottom plates dipped 9 mV and the n plates 3 mV, so a +1.9 mV input read -1.2 mV at the decision. The vref branch and its drivers are now three times wider (0.42 ns at slow_cold), and the same conversion reads 1016 with about 1 mV of kick left. A smaller kick from the comparator itself is the next step.
 
-**Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical (before the vref branch was widened), so most of the spread of the ripple bench comes from the same decision errors of 1 to 2 mV and not from vddd.
+**Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical before the vref branch was widened, and 512, 512, 513, 511 and 511 after. Most of the spread of the ripple bench is therefore there without vddd ripple, and it is the size of the decision errors of 1 to 2 mV seen in the waveforms. At fast_hot the ripple rows still miss (4 and -3 LSB). A run of the same part with reltol at 1e-4, to tell numerical from circuit error, was started and did not finish.
 
 **The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. The remaining cost is real supply ringing, so the benches keep the package as specified.
 
 ## Run times
 
-Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plan allows 12 CPU minutes a run at slow_cold, and that is not met yet.
+Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plumsar architecture (Corners and verification) allows 12 CPU minutes a run at slow_cold, and that is not met yet.
 
 | bench | corner | CPU seconds | run |
 |---|---|---|---|
-| dc, 8 conversions | slow_cold | 1306 | full sign-off run, up to 31 ngspice processes on 8 cores |
-| ripple, each of four parts of 5 conversions | slow_cold | 1048 to 1076 | same run |
-| function, 6 conversions | typical | 899 | same run |
+| dc, 8 conversions | slow_cold | 1349 | full sign-off run (`.ci/run` on a clean clone), up to 31 ngspice processes on 8 cores |
+| ripple, each of four parts of 5 conversions | slow_cold | 1091 to 1116 | same run |
+| function, 6 conversions | typical | 922 | same run |
 | dc, 8 conversions | slow_cold | 721 | `signoff sim` with 5 other ngspice runs beside it, before the vref branch was widened |
 
-The CPU time of the same deck grows by almost a factor of two when the machine is oversubscribed, so the figures of the full run overstate the cost of a run on its own. Even so, one conversion costs 80 to 150 CPU seconds: about 2,100 BSIM4 transistors, 1,300 of them in the logic, are evaluated at 2,000 to 3,000 time points, and two thirds of those time points are spent on the package inductors ringing after each clock edge. A full sign-off run took 27 minutes on 8 cores. On a 2-core machine it would take about three times as long.
+The dc deck at slow_cold took 721 s with five other runs beside it and 1349 s in the full run, so oversubscription probably inflates the full run's figures, but no run on an idle machine was made to show it. Either way, one conversion costs 80 to 150 CPU seconds: about 2,100 BSIM4 transistors, 1,300 of them in the logic, are evaluated at 2,000 to 3,000 time points, and two thirds of those time points are spent on the package inductors ringing after each clock edge. A full sign-off run took 26 minutes on 8 cores, and its simulations added up to about 340 CPU minutes, so on a 2-core machine it would not finish within the 120 minutes CI allows.
 
 ## Comparator
 
