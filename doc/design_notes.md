@@ -59,6 +59,14 @@ The dc deck at slow_cold took 721 s with five other runs beside it and 1349 s in
 
 **Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
 
+## Bench scripts
+
+**A loop variable read as a vector.** The first offset bench compared a control variable with the word `low` inside `if`, and ngspice looked for a vector named low. The warning voided all 30 mismatch runs of the first full sign-off run. The loop now runs over the numbers 1 and -1.
+
+**A polling limit that was really a wall-clock limit.** The first ripple runner polled for its four parts 240 times at 5 s, which ran out when the full sign-off run had 31 simulations on 8 cores. One shell now starts the parts and waits for them, and the bench has a 60-minute limit in its configuration like the other whole-converter benches.
+
+**Standard cells missing from a command bench.** The netlist that signoff hands a command bench holds only the listed leaf cells, so the first ripple parts stopped at the first decap cell. The wrapper deck includes the kit's sky130_fd_sc_hd SPICE library as well.
+
 ## Noise bench
 
 The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it reads 0.153 mV at 0.70 V and 0.156 mV at 0.82 V (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic).
