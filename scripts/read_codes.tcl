@@ -180,22 +180,25 @@ proc read_codes::figures {mode records} {
             }
         }
         ripple {
-            set quiet [dict create]
+            # one range a deck: a quiet conversion first, then the rippled ones
+            set quiet ""
             foreach record $records {
-                set name [range_name [dict get $record extended]]
+                if {[dict get $record extended] != [dict get [lindex $records 0] extended]} {
+                    error "conversions in both ranges in one ripple deck"
+                }
                 if {![dict get $record rippled]} {
-                    if {[dict exists $quiet $name]} {
-                        error "two quiet conversions in the $name range"
+                    if {$quiet ne ""} {
+                        error "two quiet conversions"
                     }
-                    dict set quiet $name [dict get $record code]
-                    lappend lines "quiet_code_$name = [dict get $record code]"
+                    set quiet [dict get $record code]
+                    lappend lines "quiet_code = $quiet"
                     continue
                 }
-                if {![dict exists $quiet $name]} {
-                    error "rippled conversion in the $name range comes before its quiet conversion"
+                if {$quiet eq ""} {
+                    error "rippled conversion comes before the quiet conversion"
                 }
-                lappend lines "code_$name = [dict get $record code]"
-                lappend lines "shift_${name}_lsb = [expr {[dict get $record code] - [dict get $quiet $name]}]"
+                lappend lines "code = [dict get $record code]"
+                lappend lines "shift_lsb = [expr {[dict get $record code] - $quiet}]"
             }
         }
         default {

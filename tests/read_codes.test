@@ -100,12 +100,22 @@ test dc-ranges {dc names each error by its range} -body {
 test ripple-shift {a shift is the rippled code less the quiet one} -body {
     set path [write_table [temporary ripple.dat] {{0.0005 0 512 0} {0.0005 0 514 1} {0.0005 0 511 1}}]
     read_codes::figures ripple [read_codes::conversions $path $vref $vddd]
-} -result {{quiet_code_normal = 512} {code_normal = 514} {shift_normal_lsb = 2} {code_normal = 511} {shift_normal_lsb = -1}}
+} -result {{quiet_code = 512} {code = 514} {shift_lsb = 2} {code = 511} {shift_lsb = -1}}
 
 test ripple-quiet-first {a rippled conversion ahead of the quiet one fails} -body {
     set path [write_table [temporary early.dat] {{0.0005 1 512 1} {0.0005 1 512 0}}]
     read_codes::figures ripple [read_codes::conversions $path $vref $vddd]
-} -returnCodes error -match glob -result {*before its quiet conversion*}
+} -returnCodes error -match glob -result {*before the quiet conversion*}
+
+test ripple-two-quiet {a second quiet conversion fails} -body {
+    set path [write_table [temporary twice.dat] {{0.0005 0 512 0} {0.0005 0 513 1} {0.0005 0 512 0}}]
+    read_codes::figures ripple [read_codes::conversions $path $vref $vddd]
+} -returnCodes error -match glob -result {*two quiet*}
+
+test ripple-one-range {a deck with conversions in both ranges fails} -body {
+    set path [write_table [temporary mixed.dat] {{0.0005 0 512 0} {0.0005 1 512 1}}]
+    read_codes::figures ripple [read_codes::conversions $path $vref $vddd]
+} -returnCodes error -match glob -result {*both ranges*}
 
 test missing-file {a missing table fails} -body {
     read_codes::conversions [temporary absent.dat] $vref $vddd

@@ -1,6 +1,7 @@
-* plumsar ripple, one part: a quiet conversion, then four with 50 mVpp at 4.7 MHz on vddd
-* The wrapper deck sets ext (0 normal, 1 extended) and phase (degrees) before
-* including this file.
+* plumsar ripple: a quiet conversion, then eight with 50 mVpp at 4.7 MHz on vddd
+* The deck of each range sets ext (0 normal, 1 extended) before including this file.
+* 4.7 MHz against 1 MS/s steps the ripple phase by 252 degrees a conversion, so the
+* eight rippled conversions see eight phases 36 degrees apart.
 
 .include plumsar_bench.spice
 
@@ -12,7 +13,7 @@ vrange range_src 0 {ext * vddd}
 
 * ripple on vddd from the end of the quiet conversion
 vripple_on ripple_on 0 pwl(0 0 1075n 0 1075.5n 1)
-bripple vddd_ripple 0 v = 25m * sin(2 * pi * 4.7e6 * time + phase * pi / 180) * v(ripple_on)
+bripple vddd_ripple 0 v = 25m * sin(2 * pi * 4.7e6 * time) * v(ripple_on)
 
 .control
 set num_threads=1
@@ -21,7 +22,7 @@ set num_threads=1
 option klu bypass=1
 save v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(range_src) v(ripple_on)
-tran 1n 5125n 0 5n
+tran 1n 9125n 0 5n
 
 * codes are read by scripts/read_codes.tcl
 linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
