@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists demo blocks test unit rtl-test gate-test signoff clean
+.PHONY: all netlists demo blocks crossings test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -53,13 +53,17 @@ demo: netlists
 	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
 
 # block benches of the switches and clocks at the three corners
-BLOCK_BENCHES := cdac bitswitch topswitch phases
+BLOCK_BENCHES := bitswitch topswitch phases
 blocks: netlists
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in typical slow_cold fast_hot; do \
-	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; \
+	    signoff sim signoff/plumsar.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists
+	tclsh scripts/crossings.tcl doc/crossings.md
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff

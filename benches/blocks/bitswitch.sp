@@ -70,18 +70,21 @@ dc vvin 0 1.2 0.3
 let e = max(max(abs(v(out9)-v(vin9)), abs(v(out6)-v(vin6))), max(abs(v(out1)-v(vin1)), abs(v(out0)-v(vin0))))
 let leak_track_lsb = vecmax(e)*1024/1.8
 echo "leak_track_lsb = $&leak_track_lsb"
+echo "leak_lsb = $&leak_track_lsb"
 alter vs dc=0
 alter vu dc=$vh
 dc vvin 0 1.2 0.3
 let e = max(max(abs(v(out9)-v(vref9)), abs(v(out6)-v(vref6))), max(abs(v(out1)-v(vref1)), abs(v(out0)-v(vref0))))
 let leak_vref_lsb = vecmax(e)*1024/1.8
 echo "leak_vref_lsb = $&leak_vref_lsb"
+echo "leak_lsb = $&leak_vref_lsb"
 alter vs dc=0
 alter vu dc=0
 dc vvin 0 1.2 0.3
 let e = max(max(abs(v(out9)), abs(v(out6))), max(abs(v(out1)), abs(v(out0))))
 let leak_vssa_lsb = vecmax(e)*1024/1.8
 echo "leak_vssa_lsb = $&leak_vssa_lsb"
+echo "leak_lsb = $&leak_vssa_lsb"
 
 * input-branch on-resistance over the normal and the extended range
 alter vs dc=$vh
@@ -164,6 +167,7 @@ let win = (time ge 700n) and (time le 750n)
 let t8gap = vecmin(time + 1 - (a9 and win)) - vecmax(time*(r9 and win))
 let gap9_min_ns = 1e9*min(min(min(t1gap, t5gap), min(t6gap, t3gap)), min(min(t2gap, t4gap), min(t7gap, t8gap)))
 echo "gap9_min_ns = $&gap9_min_ns"
+echo "gap_ns = $&gap9_min_ns"
 let eref = abs(v(vrefsrc)-v(out9))
 let essa = abs(v(out9))
 let ein = abs(v(vinsrc)-v(out9))
@@ -174,6 +178,7 @@ let tq = vecmax(time*((eref gt 0.44m) and win))
 let tau9_ref_ns = 1e9*(t1-t10)/ln(10)
 let settle9_ref_ns = 1e9*(tq-200n)
 echo "tau9_ref_ns = $&tau9_ref_ns"
+echo "tau_ns = $&tau9_ref_ns"
 echo "settle9_ref_ns = $&settle9_ref_ns"
 let win = (time ge 300n) and (time le 390n)
 let t10 = vecmax(time*((essa gt 0.0900) and win))
@@ -182,6 +187,7 @@ let tq = vecmax(time*((essa gt 0.44m) and win))
 let tau9_ssa_ns = 1e9*(t1-t10)/ln(10)
 let settle9_ssa_ns = 1e9*(tq-300n)
 echo "tau9_ssa_ns = $&tau9_ssa_ns"
+echo "tau_ns = $&tau9_ssa_ns"
 echo "settle9_ssa_ns = $&settle9_ssa_ns"
 let win = (time ge 400n) and (time le 490n)
 let t10 = vecmax(time*((ein gt 0.0850) and win))
@@ -190,6 +196,7 @@ let tq = vecmax(time*((ein gt 0.44m) and win))
 let tau9_in_ns = 1e9*(t1-t10)/ln(10)
 let settle9_in_ns = 1e9*(tq-400n)
 echo "tau9_in_ns = $&tau9_in_ns"
+echo "tau_ns = $&tau9_in_ns"
 echo "settle9_in_ns = $&settle9_in_ns"
 
 * weight 64
@@ -217,6 +224,7 @@ let win = (time ge 700n) and (time le 750n)
 let t8gap = vecmin(time + 1 - (a6 and win)) - vecmax(time*(r6 and win))
 let gap6_min_ns = 1e9*min(min(min(t1gap, t5gap), min(t6gap, t3gap)), min(min(t2gap, t4gap), min(t7gap, t8gap)))
 echo "gap6_min_ns = $&gap6_min_ns"
+echo "gap_ns = $&gap6_min_ns"
 let eref = abs(v(vrefsrc)-v(out6))
 let essa = abs(v(out6))
 let ein = abs(v(vinsrc)-v(out6))
@@ -227,6 +235,7 @@ let tq = vecmax(time*((eref gt 0.44m) and win))
 let tau6_ref_ns = 1e9*(t1-t10)/ln(10)
 let settle6_ref_ns = 1e9*(tq-200n)
 echo "tau6_ref_ns = $&tau6_ref_ns"
+echo "tau_ns = $&tau6_ref_ns"
 echo "settle6_ref_ns = $&settle6_ref_ns"
 let win = (time ge 300n) and (time le 390n)
 let t10 = vecmax(time*((essa gt 0.0900) and win))
@@ -235,6 +244,7 @@ let tq = vecmax(time*((essa gt 0.44m) and win))
 let tau6_ssa_ns = 1e9*(t1-t10)/ln(10)
 let settle6_ssa_ns = 1e9*(tq-300n)
 echo "tau6_ssa_ns = $&tau6_ssa_ns"
+echo "tau_ns = $&tau6_ssa_ns"
 echo "settle6_ssa_ns = $&settle6_ssa_ns"
 let win = (time ge 400n) and (time le 490n)
 let t10 = vecmax(time*((ein gt 0.0850) and win))
@@ -243,6 +253,7 @@ let tq = vecmax(time*((ein gt 0.44m) and win))
 let tau6_in_ns = 1e9*(t1-t10)/ln(10)
 let settle6_in_ns = 1e9*(tq-400n)
 echo "tau6_in_ns = $&tau6_in_ns"
+echo "tau_ns = $&tau6_in_ns"
 echo "settle6_in_ns = $&settle6_in_ns"
 
 * weight 2
@@ -270,6 +281,7 @@ let win = (time ge 700n) and (time le 750n)
 let t8gap = vecmin(time + 1 - (a1 and win)) - vecmax(time*(r1 and win))
 let gap1_min_ns = 1e9*min(min(min(t1gap, t5gap), min(t6gap, t3gap)), min(min(t2gap, t4gap), min(t7gap, t8gap)))
 echo "gap1_min_ns = $&gap1_min_ns"
+echo "gap_ns = $&gap1_min_ns"
 let eref = abs(v(vrefsrc)-v(out1))
 let essa = abs(v(out1))
 let ein = abs(v(vinsrc)-v(out1))
@@ -280,6 +292,7 @@ let tq = vecmax(time*((eref gt 0.44m) and win))
 let tau1_ref_ns = 1e9*(t1-t10)/ln(10)
 let settle1_ref_ns = 1e9*(tq-200n)
 echo "tau1_ref_ns = $&tau1_ref_ns"
+echo "tau_ns = $&tau1_ref_ns"
 echo "settle1_ref_ns = $&settle1_ref_ns"
 let win = (time ge 300n) and (time le 390n)
 let t10 = vecmax(time*((essa gt 0.0900) and win))
@@ -288,6 +301,7 @@ let tq = vecmax(time*((essa gt 0.44m) and win))
 let tau1_ssa_ns = 1e9*(t1-t10)/ln(10)
 let settle1_ssa_ns = 1e9*(tq-300n)
 echo "tau1_ssa_ns = $&tau1_ssa_ns"
+echo "tau_ns = $&tau1_ssa_ns"
 echo "settle1_ssa_ns = $&settle1_ssa_ns"
 let win = (time ge 400n) and (time le 490n)
 let t10 = vecmax(time*((ein gt 0.0850) and win))
@@ -296,6 +310,7 @@ let tq = vecmax(time*((ein gt 0.44m) and win))
 let tau1_in_ns = 1e9*(t1-t10)/ln(10)
 let settle1_in_ns = 1e9*(tq-400n)
 echo "tau1_in_ns = $&tau1_in_ns"
+echo "tau_ns = $&tau1_in_ns"
 echo "settle1_in_ns = $&settle1_in_ns"
 
 * weight 1
@@ -323,6 +338,7 @@ let win = (time ge 700n) and (time le 750n)
 let t8gap = vecmin(time + 1 - (a0 and win)) - vecmax(time*(r0 and win))
 let gap0_min_ns = 1e9*min(min(min(t1gap, t5gap), min(t6gap, t3gap)), min(min(t2gap, t4gap), min(t7gap, t8gap)))
 echo "gap0_min_ns = $&gap0_min_ns"
+echo "gap_ns = $&gap0_min_ns"
 let eref = abs(v(vrefsrc)-v(out0))
 let essa = abs(v(out0))
 let ein = abs(v(vinsrc)-v(out0))
@@ -333,6 +349,7 @@ let tq = vecmax(time*((eref gt 0.44m) and win))
 let tau0_ref_ns = 1e9*(t1-t10)/ln(10)
 let settle0_ref_ns = 1e9*(tq-200n)
 echo "tau0_ref_ns = $&tau0_ref_ns"
+echo "tau_ns = $&tau0_ref_ns"
 echo "settle0_ref_ns = $&settle0_ref_ns"
 let win = (time ge 300n) and (time le 390n)
 let t10 = vecmax(time*((essa gt 0.0900) and win))
@@ -341,6 +358,7 @@ let tq = vecmax(time*((essa gt 0.44m) and win))
 let tau0_ssa_ns = 1e9*(t1-t10)/ln(10)
 let settle0_ssa_ns = 1e9*(tq-300n)
 echo "tau0_ssa_ns = $&tau0_ssa_ns"
+echo "tau_ns = $&tau0_ssa_ns"
 echo "settle0_ssa_ns = $&settle0_ssa_ns"
 let win = (time ge 400n) and (time le 490n)
 let t10 = vecmax(time*((ein gt 0.0850) and win))
@@ -349,6 +367,7 @@ let tq = vecmax(time*((ein gt 0.44m) and win))
 let tau0_in_ns = 1e9*(t1-t10)/ln(10)
 let settle0_in_ns = 1e9*(tq-400n)
 echo "tau0_in_ns = $&tau0_in_ns"
+echo "tau_ns = $&tau0_in_ns"
 echo "settle0_in_ns = $&settle0_in_ns"
 .endc
 .end

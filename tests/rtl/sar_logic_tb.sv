@@ -117,6 +117,8 @@ module sar_logic_tb;
   int result = 0;
   int conversions = 0;
   int range_changes = 0;
+  int range_with_start = 0;   // starts from idle with range changed at the same edge
+  bit range_before = 1'b0;
   int codes_seen[2];   // conversions that ended in code 0 and in code 1023
 
   always @(posedge clk) begin
@@ -126,6 +128,8 @@ module sar_logic_tb;
         if (start) begin
           if (conversions > 0 && conversion_range != previous_range)
             range_changes++;
+          if (cycle == -1 && range != range_before)
+            range_with_start++;
           previous_range = conversion_range;
           cycle = 0;
           ideal = targets[next_target % targets.size()];
@@ -137,6 +141,7 @@ module sar_logic_tb;
       if (cycle == 15)
         result = clip(ideal);
     end
+    range_before = range;
   end
 
   function automatic logic [9:0] trial_code(input int trial_cycle);
@@ -285,7 +290,9 @@ module sar_logic_tb;
     check(conversions >= 1024, $sformatf("%0d conversions", conversions));
     check(codes_seen[0] > 0 && codes_seen[1] > 0, "codes 0 and 1023 both seen");
     check(range_changes > 16, $sformatf("%0d range changes between conversions", range_changes));
-    $display("%0d conversions, %0d range changes between conversions", conversions, range_changes);
+    check(range_with_start > 4, $sformatf("%0d starts from idle with a new range", range_with_start));
+    $display("%0d conversions, %0d range changes between conversions, %0d starts from idle with a new range",
+             conversions, range_changes, range_with_start);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed == 0 ? 0 : 1);
   end
