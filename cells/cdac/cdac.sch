@@ -28,6 +28,7 @@ C {devices/iopin.sym} -200 400 0 0 {name=p21 lab=bn7}
 C {devices/iopin.sym} -200 420 0 0 {name=p22 lab=bn8}
 C {devices/iopin.sym} -200 440 0 0 {name=p23 lab=bn9}
 C {devices/iopin.sym} -200 460 0 0 {name=p24 lab=bn10}
+C {devices/iopin.sym} -200 480 0 0 {name=p25 lab=vsub}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CTP model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bp10}
@@ -94,4 +95,23 @@ C {devices/lab_pin.sym} 1440 230 0 0 {name=l42 sig_type=std_logic lab=bn1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C0N model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l43 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l44 sig_type=std_logic lab=bn0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CDP[129:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l45 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l46 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=CD0P model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 370 0 0 {name=l47 sig_type=std_logic lab=bp0}
+C {devices/lab_pin.sym} 160 430 0 0 {name=l48 sig_type=std_logic lab=bp0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 400 0 0 {name=CDTP model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l49 sig_type=std_logic lab=bp10}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l50 sig_type=std_logic lab=bp10}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CDN[129:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l51 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l52 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 600 0 0 {name=CD0N model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 570 0 0 {name=l53 sig_type=std_logic lab=bn0}
+C {devices/lab_pin.sym} 160 630 0 0 {name=l54 sig_type=std_logic lab=bn0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CDTN model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l55 sig_type=std_logic lab=bn10}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l56 sig_type=std_logic lab=bn10}
 T {2 x 1024 units of 1 um x 1 um, one instance per unit for its own mismatch draw} 0 -120 0 0 0.3 0.3 {}
+T {ring dummies, each shorted, and the two in line with C0 and the terminating unit sit on those strips} 0 340 0 0 0.3 0.3 {}
