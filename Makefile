@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists demo blocks test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout demo blocks test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -27,6 +27,17 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETLIST)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# drawn capacitor DAC: layout, GDS and Magic's extraction for the placement test
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT  := $(BUILD)/layout
+layout: $(LAYOUT)/cdac.gds
+
+$(LAYOUT)/cdac.gds: scripts/cdac_layout.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/cdac.gds $(LAYOUT)/cdac.ext
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@test -s $(LAYOUT)/cdac.gds && test -s $(LAYOUT)/cdac.ext || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
 # SAR logic on the kit's standard cells
 $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
@@ -64,7 +75,7 @@ blocks: netlists
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff
 
-unit:
+unit: layout
 	tclsh tests/all.tcl
 
 rtl-test:
@@ -81,7 +92,8 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/cdac.toml
 	signoff run signoff/plumsar.toml
 
 clean:

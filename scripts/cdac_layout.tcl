@@ -148,13 +148,23 @@ proc draw_half {side} {
         set row [expr {$last + 1}]
     }
 
-    # top plates: a metal4 row on each row of units and one spine up the middle
+    # top plates: a metal4 row on each row of units and a metal4 column in every gap
+    # between columns. A column in one gap alone would couple only into its two
+    # neighbouring strips and make those bits heavy by about 0.08 fF a unit, so
+    # every column of units gets the same pair.
     for {set j 0} {$j < 32} {incr j} {
-        rect metal4 0 [expr {$j * $P + 0.1}] [expr {31 * $P + 1}] [expr {$j * $P + 0.9}]
+        rect metal4 -0.94 [expr {$j * $P + 0.1}] [expr {31 * $P + 1.94}] [expr {$j * $P + 0.9}]
     }
-    set spine [expr {15 * $P + 1.74}]
-    rect metal4 [expr {$spine - 0.3}] 0.1 [expr {$spine + 0.3}] $port_top
-    pin top$side metal4 [expr {$spine - 0.3}] [expr {$port_top - 0.6}] [expr {$spine + 0.3}] $port_top
+    for {set i 0} {$i <= 32} {incr i} {
+        set x [expr {$i * $P - 0.74}]
+        rect metal4 [expr {$x - 0.2}] 0.1 [expr {$x + 0.2}] [expr {31 * $P + 0.9}]
+    }
+
+    # The top plate leaves between two ring dummies, away from the mixed column,
+    # because a run past the borrowed ring unit would load the terminating unit.
+    set spine [expr {($mixed + 2) * $P - 0.74}]
+    rect metal4 [expr {$spine - 0.2}] 0.1 [expr {$spine + 0.2}] $port_top
+    pin top$side metal4 [expr {$spine - 0.2}] [expr {$port_top - 0.6}] [expr {$spine + 0.2}] $port_top
 
     # ring of dummies, each shorted by a via3 just outside its cap
     for {set i -1} {$i <= 32} {incr i} {

@@ -1,6 +1,7 @@
 * plumsar top level: 10-bit 1 MS/s differential SAR ADC macro
 
 .include ../build/netlist/sar_logic.spice
+.include cdac_routes.spice
 
 .subckt plumsar vinp vinn vref vdda vssa vddd vssd clk rst_n start range
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done
@@ -73,57 +74,9 @@ cwtrka trka vsub 15f
 
 * capacitor DAC
 xcdac topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
-+ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 cdac
-* Top-plate rows in metal4 over the array and the runs to the comparator and topswitch.
-cwtopp topp vsub 40f
-cwtopn topn vsub 40f
-* Bottom-plate strips in metal3 load each group by about 0.2 fF a unit, plus 5 fF of route
-* to its switch. The route also couples 0.2 fF into its own top plate, below the 0.26 fF
-* that would cost C0 0.1 LSB.
-cwbp0 bp0 vsub 5.2f
-ccbp0 bp0 topp 0.2f
-cwbn0 bn0 vsub 5.2f
-ccbn0 bn0 topn 0.2f
-cwbp1 bp1 vsub 5.4f
-ccbp1 bp1 topp 0.2f
-cwbn1 bn1 vsub 5.4f
-ccbn1 bn1 topn 0.2f
-cwbp2 bp2 vsub 5.8f
-ccbp2 bp2 topp 0.2f
-cwbn2 bn2 vsub 5.8f
-ccbn2 bn2 topn 0.2f
-cwbp3 bp3 vsub 6.6f
-ccbp3 bp3 topp 0.2f
-cwbn3 bn3 vsub 6.6f
-ccbn3 bn3 topn 0.2f
-cwbp4 bp4 vsub 8.2f
-ccbp4 bp4 topp 0.2f
-cwbn4 bn4 vsub 8.2f
-ccbn4 bn4 topn 0.2f
-cwbp5 bp5 vsub 11.4f
-ccbp5 bp5 topp 0.2f
-cwbn5 bn5 vsub 11.4f
-ccbn5 bn5 topn 0.2f
-cwbp6 bp6 vsub 17.8f
-ccbp6 bp6 topp 0.2f
-cwbn6 bn6 vsub 17.8f
-ccbn6 bn6 topn 0.2f
-cwbp7 bp7 vsub 30.6f
-ccbp7 bp7 topp 0.2f
-cwbn7 bn7 vsub 30.6f
-ccbn7 bn7 topn 0.2f
-cwbp8 bp8 vsub 56.2f
-ccbp8 bp8 topp 0.2f
-cwbn8 bn8 vsub 56.2f
-ccbn8 bn8 topn 0.2f
-cwbp9 bp9 vsub 107.4f
-ccbp9 bp9 topp 0.2f
-cwbn9 bn9 vsub 107.4f
-ccbn9 bn9 topn 0.2f
-cwbp10 bp10 vsub 5.2f
-ccbp10 bp10 topp 0.2f
-cwbn10 bn10 vsub 5.2f
-ccbn10 bn10 topn 0.2f
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vsub cdac
+xcdacroutes topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vsub cdac_routes
 
 * bottom-plate switches, sized by group weight
 xswp10 vinp vref bp10 s10 up10 vdda vssa vsub bitswitch weight=1

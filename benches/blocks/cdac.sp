@@ -1,7 +1,8 @@
 cdac block bench: group capacitances at 1 MHz
 
 xdut topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
-+ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 cdac
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vsub cdac
+vsub vsub 0 0
 
 * drive each top plate, read the current of every bottom plate
 vtp topp 0 dc 0 ac 1
