@@ -50,21 +50,6 @@ proc write_deck {path header netlist routes} {
     close $deck
 }
 
-# figures that ngspice echoed as "name = value"
-proc read_values {path names} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-            error "no value of $name in $path"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 set deck [file join $run dac.sp]
 set log [file join $run dac.log]
 write_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice cdac_routes.spice]
@@ -84,7 +69,7 @@ foreach half {p n} {
         lappend names c_$half$k
     }
 }
-set values [read_values $log $names]
+set values [dac::read_values $log $names]
 
 foreach half {p n} {
     set total [dict get $values total_$half]

@@ -67,3 +67,18 @@ proc dac::span {wp wn sampled} {
     }
     expr {1024.0 * ([lindex $levels 1023] - [lindex $levels 1]) / 1022.0 / $share}
 }
+
+# figures that ngspice echoed as "name = value"
+proc dac::read_values {path names} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "no value of $name in $path"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
