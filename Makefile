@@ -39,6 +39,11 @@ $(LAYOUT)/cdac.gds: scripts/cdac_layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@test -s $(LAYOUT)/cdac.gds && test -s $(LAYOUT)/cdac.ext || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
+# picture of the drawn array, made by hand after a layout change
+PYTHON_EXE ?= python3
+doc/cdac_layout.png: $(LAYOUT)/cdac.gds scripts/cdac_plot.py
+	$(PYTHON_EXE) scripts/cdac_plot.py $< $@
+
 # SAR logic on the kit's standard cells
 $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
 	@mkdir -p $(BUILD)
