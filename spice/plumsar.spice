@@ -72,7 +72,7 @@ xphases clk cmp_en trkt clkc trka vdda vssa vsub phases
 cwclkc clkc vsub 15f
 cwtrka trka vsub 15f
 
-* capacitor DAC
+* capacitor DAC, drawn, with the estimated routes outside the array
 xcdac topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vsub cdac
 xcdacroutes topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
