@@ -1,8 +1,4 @@
-# Draws the cdac array in Magic and writes build/layout/cdac.{mag,gds,ext}.
-# Each half is 32 x 32 cap_mim_m3_1 units on one pitch inside a ring of dummies,
-# with the n half mirrored beside the p half. Bottom plates run in metal3 strips
-# down each column and leave the array in metal2 beneath the ring; metal4 rows and
-# one metal4 spine join the top plates.
+# cdac array in Magic, written to build/layout/cdac.mag, .gds and .ext
 
 set pitch 2.48
 set unit 1.0
@@ -10,11 +6,11 @@ set enclosure 0.14
 set outer 0.75
 set mirror [expr {32 * $pitch + 2.75}]
 
-# column bits, left to right; M is the mixed column
+# bit of each column from left to right, M for the mixed column
 set columns {9 9 9 9 9 9 9 9 8 8 8 8 7 7 6 M 5 6 7 7 8 8 8 8 9 9 9 9 9 9 9 9}
 set mixed [lsearch $columns M]
 
-# mixed column runs from the bottom: bit and unit count; 10 is the terminating unit
+# runs of the mixed column from the bottom, as bit and unit count (10 is the terminating unit)
 set runs {{0 1} {2 4} {4 16} {3 8} {1 2} {10 1}}
 set bottom_exits 3
 
@@ -28,21 +24,21 @@ load cdac
 
 # drawing in half coordinates, mirrored for the n half
 set flip 0
-proc rect {layer x1 y1 x2 y2} {
+proc frame {x1 y1 x2 y2} {
     global flip mirror
     if {$flip} {
         lassign [list [expr {2 * $mirror - $x2}] [expr {2 * $mirror - $x1}]] x1 x2
     }
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    frame $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    global flip mirror
-    if {$flip} {
-        lassign [list [expr {2 * $mirror - $x2}] [expr {2 * $mirror - $x1}]] x1 x2
-    }
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    frame $x1 $y1 $x2 $y2
     label $name c $layer
     select area label
     port make
@@ -108,7 +104,7 @@ proc draw_half {side} {
         pin b${side}$bit metal3 $x1 [expr {$y - 0.25}] [expr {$x1 + 0.5}] [expr {$y + 0.25}]
     }
 
-    # mixed column, one strip a run; the runs at the two ends borrow the ring unit beyond them
+    # mixed column with one strip a run, where the end runs borrow the ring unit beyond them
     set x [expr {$mixed * $P}]
     set centre [expr {$x + 0.5}]
     set row 0
@@ -148,10 +144,10 @@ proc draw_half {side} {
         set row [expr {$last + 1}]
     }
 
-    # top plates: a metal4 row on each row of units and a metal4 column in every gap
-    # between columns. A column in one gap alone would couple only into its two
-    # neighbouring strips and make those bits heavy by about 0.08 fF a unit, so
-    # every column of units gets the same pair.
+    # top plates in metal4, a row on each row of units and a column in every gap
+    # A column in one gap alone would couple only into its two neighbouring strips and
+    # make those bits heavy by about 0.08 fF a unit, so every column of units gets the
+    # same pair.
     for {set j 0} {$j < 32} {incr j} {
         rect metal4 -0.94 [expr {$j * $P + 0.1}] [expr {31 * $P + 1.94}] [expr {$j * $P + 0.9}]
     }
