@@ -1,5 +1,4 @@
-# dac bench: weights of every cdac group, with the routes of the level above, at the
-# run's own corner and mismatch sample, and the DNL and full scale they give
+# dac bench: group weights of the extracted cdac with its routes, and the DNL they give
 
 source [file join [file dirname [info script]] dac_dnl.tcl]
 
