@@ -12,11 +12,24 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vssa vssa 0 0
 
-* inputs, common mode and a differential source for .noise
+* inputs through the DAC, as in the converter
+* Each top plate sits behind 2.7 pF of MIM and a 200 ohm bottom-plate source.
+* The 10 Gohm resistors set the top plates at the operating point, so a dc
+* difference reaches the gates in the transient, while above 1 kHz the
+* differential source drives the gates only through the DAC capacitance.
 vcm cm 0 0.76
 vdiff diff 0 dc 0 ac 1
-einp inp cm diff 0 0.5
-einn inn cm diff 0 -0.5
+vbot bot 0 0.45
+ebotp drivep bot diff 0 0.5
+ebotn driven bot diff 0 -0.5
+rbotp drivep botp 200
+rbotn driven botn 200
+xcdacp inp botp sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 MF=1
+xcdacn inn botn sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 MF=1
+esetp setp cm diff 0 0.5
+esetn setn cm diff 0 -0.5
+rsetp inp setp 10G
+rsetn inn setn 10G
 
 * clock, pulsed in the transient and held high for .noise
 vclk clkd 0 dc {vdd} pulse(0 {vdd} 5n 0.5n 0.5n 30n 62.5n)
@@ -99,7 +112,7 @@ foreach cmv 0.70 0.82
   end
   op
   let vdrain = (v(xdut.dp) + v(xdut.dn))/2
-  let vds = vdrain - v(xdut.tail)
+  let vds = (v(xdut.xp) + v(xdut.xn))/2 - v(xdut.tail)
   set vdrain = "$&vdrain"
   set vds = "$&vds"
 

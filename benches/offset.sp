@@ -37,7 +37,14 @@ cwire comp 0 5f
 
 .control
 set num_threads=1
-save v(comp) v(q) v(clkc) v(vdda) v(vddd) i(vdda)
+save v(comp) v(q) v(clkc) v(vdda) v(vddd) i(vdda) v(vssa) v(inp) v(inn)
+* every internal node, for the excursion beyond the rails
+set internal = ( clkb clki xp xn dp dn tail tail2 lp ln lpb lnb q qb qm qbm compb )
+foreach node $internal
+  save v(xdut.$node)
+end
+let overshoot = 0
+set overshoot_node = none
 set kick = 0.05
 set range = 0.04
 set steps = 15
@@ -71,6 +78,18 @@ foreach cmv 0.70 0.82
       meas tran before find v(comp) at=35n
       meas tran after find v(q) at=101n
       meas tran held find v(comp) at=109n
+      foreach node $internal
+        let above = vecmax(v(xdut.$node) - v(vdda))
+        let below = vecmax(v(vssa) - v(xdut.$node))
+        if above gt overshoot
+          let overshoot = above
+          set overshoot_node = "$node above vdda"
+        end
+        if below gt overshoot
+          let overshoot = below
+          set overshoot_node = "$node below vssa"
+        end
+      end
       let logic = v(vdda)[0]/2
       if $sign*(before - logic) gt 0
         echo "error: the first decision did not set comp"
@@ -108,16 +127,56 @@ foreach cmv 0.70 0.82
     echo "offset_cm082_mv = $&offset"
     echo "hysteresis_cm082_mv = $&hysteresis"
     set offset_high_cm = "$&offset"
+    set trip_low_cm082 = "$trip_low"
   end
 end
 
-* The sigma row takes one value a run, so offset_mv is the common mode with
-* the larger offset magnitude.
-let worst = $offset_low_cm
-if abs($offset_high_cm) gt abs($offset_low_cm)
-  let worst = $offset_high_cm
+* excursion beyond the rails over every search run
+let overshoot_mv = 1000*overshoot
+echo "overshoot_mv = $&overshoot_mv"
+echo "largest excursion: $overshoot_node"
+
+* kickback as input-referred error at the decision
+* The bottom plates sit behind the DAC's real unequal impedances: the p half
+* on the vref branches (0.42 ns on 2.71 pF) and the n half on the vssa
+* branches (0.3 ns). The trip point moves by the part of the kick that comes
+* back differentially before the latch fires.
+alter rbotp = 155
+alter rbotn = 111
+let low = -$range
+let high = $range
+set low = "$&low"
+set high = "$&high"
+repeat $steps
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  let vp = 0.82 + $middle/2
+  let vn = 0.82 - $middle/2
+  alter vsetp dc = $&vp
+  alter vsetn dc = $&vn
+  let bp = 0.45 - $kick
+  let bn = 0.45 + $kick
+  alter @vbotp[pwl] = [ 0 0.45 1n 0.45 1.5n $&bp 36.75n $&bp 37.25n 0.45 ]
+  alter @vbotn[pwl] = [ 0 0.45 1n 0.45 1.5n $&bn 36.75n $&bn 37.25n 0.45 ]
+  tran 10p 110n 0 0.1n
+  meas tran after find v(q) at=101n
+  let logic = v(vdda)[0]/2
+  if after gt logic
+    set high = $middle
+  else
+    set low = $middle
+  end
 end
-echo "offset_mv = $&worst"
+let trip = 500*($low + $high)
+let margin = 1000*$range - abs(trip)
+if margin lt 0.1
+  echo "error: kick trip point outside the search range"
+  quit 1
+end
+let kick_mv = trip - $trip_low_cm082
+echo "kick_mv = $&kick_mv"
+alter rbotp = 200
+alter rbotn = 200
 
 * decision time at 0.70 V, 1 mV beyond the trip point
 let vd = $offset_low_cm/1000 + 1e-3
@@ -135,6 +194,9 @@ let tclkc = -1
 let tcomp = -1
 meas tran tclkc when v(clkc)=half rise=2
 meas tran tcomp when v(comp)=half rise=1 td=60n
+let common = (v(inp) + v(inn))/2
+meas tran common_before find common at=70n
+meas tran common_decision find common at=$&tcomp
 if tclkc < 0
   echo "error: clkc did not rise"
   quit 1
@@ -145,6 +207,8 @@ if tcomp < tclkc
 end
 let decision_ns = 1e9*(tcomp - tclkc)
 echo "decision_ns = $&decision_ns"
+let kick_cm_mv = 1000*(common_before - common_decision)
+echo "kick_cm_mv = $&kick_cm_mv"
 
 * power at 10 decisions per microsecond with alternating decisions
 let supplyd = v(vddd)[0]

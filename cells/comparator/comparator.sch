@@ -135,7 +135,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 230 2 0 {name=l25 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 620 230 2 0 {name=l25 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 620 290 2 0 {name=l26 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 260 2 0 {name=l27 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l28 sig_type=std_logic lab=inp}
@@ -154,7 +154,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 230 2 0 {name=l29 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 920 230 2 0 {name=l29 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 920 290 2 0 {name=l30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 260 2 0 {name=l31 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l32 sig_type=std_logic lab=inn}
@@ -597,3 +597,114 @@ C {devices/lab_pin.sym} 4520 230 2 0 {name=l125 sig_type=std_logic lab=compb}
 C {devices/lab_pin.sym} 4520 290 2 0 {name=l126 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 4520 260 2 0 {name=l127 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 4480 260 0 0 {name=l128 sig_type=std_logic lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M38
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -290 2 0 {name=l129 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 620 -230 2 0 {name=l130 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 620 -260 2 0 {name=l131 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 580 -260 0 0 {name=l132 sig_type=std_logic lab=vdda}
+T {cascode, gate on vdda: the pair's channel charge lifts xp, not dp, at the start of evaluation} 560 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=M39
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -290 2 0 {name=l133 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 920 -230 2 0 {name=l134 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 920 -260 2 0 {name=l135 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 880 -260 0 0 {name=l136 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 780 0 0 {name=M40
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 750 2 0 {name=l137 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3020 810 2 0 {name=l138 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3020 780 2 0 {name=l139 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2980 780 0 0 {name=l140 sig_type=std_logic lab=qm}
+T {gate capacitance on the stack nodes: qm and qbm float when both inputs switch and were pulled 0.27 V below vssa} 2960 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 780 0 0 {name=M41
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 750 2 0 {name=l141 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3620 810 2 0 {name=l142 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3620 780 2 0 {name=l143 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3580 780 0 0 {name=l144 sig_type=std_logic lab=qbm}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 780 0 0 {name=M42
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 750 2 0 {name=l145 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2420 810 2 0 {name=l146 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2420 780 2 0 {name=l147 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 2380 780 0 0 {name=l148 sig_type=std_logic lab=lpb}
+T {gate capacitance on lpb and lnb: a fast fall of lp or ln at reset lifted them 0.19 V above vdda through the inverter} 2360 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 780 0 0 {name=M43
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 750 2 0 {name=l149 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2720 810 2 0 {name=l150 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2720 780 2 0 {name=l151 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 2680 780 0 0 {name=l152 sig_type=std_logic lab=lnb}
