@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists demo blocks test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout layout-png demo blocks test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -27,6 +27,24 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETLIST)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# drawn comparator
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT  := $(BUILD)/layout
+
+layout: $(LAYOUT)/comparator.gds
+
+$(LAYOUT)/comparator.gds: scripts/comparator_layout.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/*.mag $(LAYOUT)/*.gds
+	LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath scripts/comparator_layout.tcl) > $(LAYOUT)/comparator.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/comparator.log; exit 1; }
+	@test -s $@ || { echo "no comparator.gds"; exit 1; }
+
+# picture of the drawn comparator for the notes
+layout-png: $(LAYOUT)/comparator.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=doc/comparator_layout.png -r scripts/layout_png.py
 
 # SAR logic on the kit's standard cells
 $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
@@ -81,7 +99,8 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/comparator.toml
 	signoff run signoff/plumsar.toml
 
 clean:
