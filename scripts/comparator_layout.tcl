@@ -51,72 +51,59 @@ proc via3_at {x y} {
 # Each unit: name model w l source gate drain. Units of one device carry its
 # name with a suffix, and the extraction merges them again.
 
-# input pair in ABBA groups, half on each side of the cascodes and tail, with
-# a dummy at each end
-proc pair_groups {first count} {
-    set units {}
-    set index $first
-    for {set group 0} {$group < $count} {incr group} {
-        foreach side {a b b a} {
-            incr index
-            if {$side eq "a"} {
-                lappend units [list M2_$index nfet_01v8_lvt 5 0.75 tail inp xp]
-            } else {
-                lappend units [list M3_$index nfet_01v8_lvt 5 0.75 tail inn xn]
-            }
+# Input stage: the left half from the outer dummy to the cascodes; the right
+# half is its mirror image and the tail device stands on the axis. The pair
+# runs in ABBA groups, so both halves of it share one centroid.
+set input_half [list [list MD_1 nfet_01v8_lvt 5 0.75 vsub vsub vsub]]
+set index 0
+for {set group 0} {$group < 3} {incr group} {
+    foreach side {a b b a} {
+        incr index
+        if {$side eq "a"} {
+            lappend input_half [list M2_$index nfet_01v8_lvt 5 0.75 tail inp xp]
+        } else {
+            lappend input_half [list M3_$index nfet_01v8_lvt 5 0.75 tail inn xn]
         }
     }
-    return $units
 }
-set input_row [list [list MD_1 nfet_01v8_lvt 5 0.75 vsub vsub vsub]]
-set input_row [concat $input_row [pair_groups 0 3]]
-lappend input_row [list M38_1 nfet_01v8 5 0.15 xp vdda dp]
-lappend input_row [list M39_1 nfet_01v8 5 0.15 xn vdda dn]
-lappend input_row [list M1 nfet_01v8 1 0.5 vssa clki tail]
-lappend input_row [list M39_2 nfet_01v8 5 0.15 xn vdda dn]
-lappend input_row [list M38_2 nfet_01v8 5 0.15 xp vdda dp]
-set input_row [concat $input_row [pair_groups 12 3]]
-lappend input_row [list MD_2 nfet_01v8_lvt 5 0.75 vsub vsub vsub]
+lappend input_half [list M38_1 nfet_01v8 5 0.15 xp vdda dp]
+lappend input_half [list M39_1 nfet_01v8 5 0.15 xn vdda dn]
+set tail_unit {M1 nfet_01v8 1 0.5 vssa clki tail}
 
-# clocks and latch on the left, the second stage on the right above the cascodes
-set nmos_row {
+# Second stage and latch: the p side, outer units first. The n side is its
+# mirror image with the nets renamed, and the clock devices at the outer
+# ends pair up by size. The stack node qm joins its three terminals in
+# metal1 next to its gate capacitor.
+set nmos_half {
     {M14 nfet_01v8 1 0.15 vssa clkc clkb}
-    {M16 nfet_01v8 2 0.15 vssa clkb clki}
-    {M26 nfet_01v8 1 0.15 vssa qb comp}
     {M28 nfet_01v8 1 0.15 vssa q compb}
-    {M20 nfet_01v8 1 0.15 vssa qb qm}
-    {M19 nfet_01v8 1 0.15 qm lpb q}
-    {M23 nfet_01v8 1 0.15 qbm lnb qb}
-    {M24 nfet_01v8 1 0.15 vssa q qbm}
+    {M20 nfet_01v8 1 0.15 vssa qb =qm}
+    {M40 nfet_01v8 1 1 =qm vdda =qm}
+    {M19 nfet_01v8 1 0.15 =qm lpb q}
     {M42 nfet_01v8 1 1 vssa lpb vssa}
     {M30 nfet_01v8 0.5 0.15 vssa lp lpb}
-    {M32 nfet_01v8 0.5 0.15 vssa ln lnb}
-    {M43 nfet_01v8 1 1 vssa lnb vssa}
-    {M10 nfet_01v8 4 0.3 vssa dp lp}
     {M6 nfet_01v8 2 0.3 vssa ln lp}
-    {M7 nfet_01v8 2 0.3 vssa lp ln}
-    {M11 nfet_01v8 4 0.3 vssa dn ln}
+    {M10 nfet_01v8 4 0.3 vssa dp lp}
 }
-
-set pmos_row {
-    {M8 pfet_01v8 4 0.3 tail2 ln lp}
-    {M12 pfet_01v8 4 0.15 vdda clkb tail2}
-    {M9 pfet_01v8 4 0.3 tail2 lp ln}
-    {M4 pfet_01v8 1 0.15 vdda clki dp}
-    {M5 pfet_01v8 1 0.15 vdda clki dn}
-    {M29 pfet_01v8 1 0.15 vdda lp lpb}
-    {M31 pfet_01v8 1 0.15 vdda ln lnb}
+set pmos_half {
+    {M13 pfet_01v8 2 0.15 vdda clkc clkb}
+    {M27 pfet_01v8 2 0.15 vdda q compb}
     {M17 pfet_01v8 1 0.15 vdda lpb q}
     {M18 pfet_01v8 1 0.15 vdda qb q}
-    {M40 pfet_01v8 1 1 vdda qm vdda}
-    {M41 pfet_01v8 1 1 vdda qbm vdda}
-    {M21 pfet_01v8 1 0.15 vdda lnb qb}
-    {M22 pfet_01v8 1 0.15 vdda q qb}
-    {M25 pfet_01v8 2 0.15 vdda qb comp}
-    {M27 pfet_01v8 2 0.15 vdda q compb}
-    {M15 pfet_01v8 4 0.15 vdda clkb clki}
-    {M13 pfet_01v8 2 0.15 vdda clkc clkb}
+    {M29 pfet_01v8 1 0.15 vdda lp lpb}
+    {M4 pfet_01v8 1 0.15 vdda clki dp}
+    {M8 pfet_01v8 4 0.3 tail2 ln lp}
 }
+set tail2_unit {M12 pfet_01v8 4 0.15 vdda clkb tail2}
+
+# mirror partners: renamed nets, and the clock devices of the other size
+set rename {dp dn lp ln lpb lnb q qb qb q qm qbm =qm =qbm compb comp ln lp}
+set partner {
+    M14 {M16 nfet_01v8 2 0.15 vssa clkb clki}
+    M13 {M15 pfet_01v8 4 0.15 vdda clkb clki}
+}
+set partner_name {M28 M26 M20 M24 M40 M41 M19 M23 M42 M43 M30 M32 M6 M7 M10 M11
+    M27 M25 M17 M21 M18 M22 M29 M31 M4 M5 M8 M9}
 
 # Unit geometry, from the generator's single-finger layout with no ring:
 # diffusion starts at (offset, offset + 0.13), the source and drain columns
@@ -149,82 +136,159 @@ proc unit_geometry {model w l} {
         pad_y [expr {$y0 + $w + $pad_gap + 0.115}] column_via_y [expr {$y0 + $w - 0.2}]]
 }
 
-# True when a riser at x would come too close to one of another net
-proc clashes {x net taken} {
-    global pin_pitch
-    foreach other $taken {
-        lassign $other other_net other_x
-        if {$other_net ne $net && abs($other_x - $x) < $pin_pitch - 0.001} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# Places a row of units from x_start with its lower edge at y. A flipped row
-# is drawn upside down so that its terminals face the channel below it, and
-# keeps its risers clear of those in taken. Returns the pins, the right end
-# and the edge that faces the channel.
-proc place_row {row x_start y flipped taken} {
+# Positions of a row of units drawn left to right from x_start, keeping the
+# diffusions and the risers apart; returns the positions and the right end
+proc plan_row {row x_start} {
     global diff_space pin_pitch
     set x $x_start
     set last_pin -1e9
-    set pins {}
-    set edge [expr {$flipped ? 1e9 : -1e9}]
-    set far [expr {$flipped ? -1e9 : 1e9}]
+    set positions {}
     foreach unit $row {
-        lassign $unit name model w l source gate drain
+        lassign $unit name model w l
         set geometry [unit_geometry $model $w $l]
-        dict with geometry {}
-        set shift [expr {$last_pin + $pin_pitch - $source_x}]
+        set shift [expr {$last_pin + $pin_pitch - [dict get $geometry source_x]}]
         if {$shift > $x} {
             set x $shift
         }
         set x [grid_snap $x]
-        while {[clashes [expr {$x + $source_x}] $source $taken] ||
-               [clashes [expr {$x + $gate_x}] $gate $taken] ||
-               [clashes [expr {$x + $drain_x}] $drain $taken]} {
-            set x [grid_snap [expr {$x + 0.05}]]
-        }
-
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
-        load comparator
-        box values ${x}um ${y}um ${x}um ${y}um
-        getcell $cell
-        identify $name
-        if {$flipped} {
-            upsidedown
-            select cell $name
-            move to ${x}um ${y}um
-            set pad [expr {$y + $height - $pad_y}]
-            set column [expr {$y + $height - $column_via_y}]
-            set edge [expr {min($edge, $pad - 0.2)}]
-            set far [expr {max($far, $y + $height)}]
-        } else {
-            set pad [expr {$y + $pad_y}]
-            set column [expr {$y + $column_via_y}]
-            set edge [expr {max($edge, $pad + 0.2)}]
-            set far [expr {min($far, $y)}]
-        }
-        select clear
-
-        set gx [expr {$x + $gate_x}]
-        if {abs($gate_x - $gate_center) > 0.001} {
-            rect metal1 [expr {$x + $gate_center}] [expr {$pad - 0.115}] [expr {$gx + 0.13}] [expr {$pad + 0.115}]
-        }
-        via1_at $gx $pad
-        via1_at [expr {$x + $source_x}] $column
-        via1_at [expr {$x + $drain_x}] $column
-        lappend pins [list $source [expr {$x + $source_x}] $column]
-        lappend pins [list $gate $gx $pad]
-        lappend pins [list $drain [expr {$x + $drain_x}] $column]
-
-        set last_pin [expr {$x + max($gate_x, $drain_x)}]
-        set x [expr {$x + $width + $diff_space}]
+        lappend positions $x
+        set last_pin [expr {$x + max([dict get $geometry gate_x], [dict get $geometry drain_x])}]
+        set x [expr {$x + [dict get $geometry width] + $diff_space}]
     }
-    set right [expr {max($x, $last_pin + $pin_pitch)}]
-    return [list $pins $right $edge $far]
+    return [list $positions [expr {max($x, $last_pin + $pin_pitch)}] $last_pin]
+}
+
+# Draws one unit with its lower edge at y. With an axis it is drawn as the
+# mirror image about that vertical line of the unit planned at x. Terminals
+# on a net whose name starts with "=" join their neighbours in metal1 at the
+# foot of the columns and get no riser. Returns the pins and the top edge.
+proc draw_unit {unit x y {axis ""}} {
+    lassign $unit name model w l source gate drain
+    set geometry [unit_geometry $model $w $l]
+    dict with geometry {}
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
+    load comparator
+    if {$axis eq ""} {
+        set left $x
+        set at [list $x]
+    } else {
+        set left [grid_snap [expr {2.0 * $axis - $x - $width}]]
+    }
+    box values ${left}um ${y}um ${left}um ${y}um
+    getcell $cell
+    identify $name
+    if {$axis ne ""} {
+        sideways
+        select cell $name
+        move to ${left}um ${y}um
+    }
+    select clear
+
+    # x of a point of the planned unit, in the drawing
+    set place [list apply {{x axis offset} {
+        if {$axis eq ""} {
+            return [expr {$x + $offset}]
+        }
+        return [expr {2.0 * $axis - $x - $offset}]
+    }} $x $axis]
+
+    set pad [expr {$y + $pad_y}]
+    set column [expr {$y + $column_via_y}]
+    set foot [expr {$y + 0.13 + 0.17}]
+    set gx [{*}$place $gate_x]
+    set gc [{*}$place $gate_center]
+    if {abs($gx - $gc) > 0.001} {
+        rect metal1 [expr {min($gx, $gc) - 0.13}] [expr {$pad - 0.115}] [expr {max($gx, $gc) + 0.13}] [expr {$pad + 0.115}]
+    }
+    via1_at $gx $pad
+    set pins [list [list $gate $gx $pad]]
+    foreach net [list $source $drain] offset [list $source_x $drain_x] {
+        set cx [{*}$place $offset]
+        if {[string index $net 0] eq "="} {
+            lappend pins [list $net $cx $foot]
+        } else {
+            via1_at $cx $column
+            lappend pins [list $net $cx $column]
+        }
+    }
+    return [list $pins [expr {$pad + 0.2}]]
+}
+
+# The unit drawn as the mirror image of unit: its partner if it has one,
+# else the same device with renamed nets and a new name
+proc mirror_unit {unit rename} {
+    global partner partner_name
+    set name [lindex $unit 0]
+    if {[dict exists $partner $name]} {
+        return [dict get $partner $name]
+    }
+    set nets {}
+    foreach net [lrange $unit 4 6] {
+        if {[dict exists $rename $net]} {
+            lappend nets [dict get $rename $net]
+        } else {
+            lappend nets $net
+        }
+    }
+    if {[dict exists $partner_name $name]} {
+        set name [dict get $partner_name $name]
+    } else {
+        regsub {_([0-9]+)$} $name {_m\1} name
+    }
+    return [concat $name [lrange $unit 1 3] $nets]
+}
+
+# x of a unit standing on a mirror axis, its terminals clear of last_pin
+proc centre_x {unit last_pin} {
+    global pin_pitch
+    lassign $unit name model w l
+    set geometry [unit_geometry $model $w $l]
+    set half [expr {[dict get $geometry width] / 2.0}]
+    set reach 0.0
+    foreach key {source_x drain_x gate_x} {
+        set reach [expr {max($reach, abs([dict get $geometry $key] - $half))}]
+    }
+    return [grid_snap [expr {$last_pin + $pin_pitch + $reach - $half}]]
+}
+
+# Draws a planned row, or its mirror image about axis with nets renamed
+proc draw_row {row positions y {axis ""} {rename {}}} {
+    set pins {}
+    set top -1e9
+    foreach unit $row x $positions {
+        if {$axis ne ""} {
+            set unit [mirror_unit $unit $rename]
+        }
+        lassign [draw_unit $unit $x $y $axis] unit_pins unit_top
+        set pins [concat $pins $unit_pins]
+        set top [expr {max($top, $unit_top)}]
+    }
+    return [list $pins $top]
+}
+
+# Joins the terminals of each local net in metal1 and drops them from pins
+proc join_locals {pins} {
+    set routed {}
+    set locals {}
+    foreach pin $pins {
+        lassign $pin net x y
+        if {[string index $net 0] eq "="} {
+            if {[dict exists $locals $net]} {
+                lassign [dict get $locals $net] low high
+                dict set locals $net [list [expr {min($low, $x)}] [expr {max($high, $x)}] $y]
+            } else {
+                dict set locals $net [list $x $x $y]
+            }
+        } else {
+            lappend routed $pin
+        }
+    }
+    dict for {net span} $locals {
+        lassign $span low high y
+        rect metal1 [expr {$low - 0.115}] [expr {$y - 0.1}] [expr {$high + 0.115}] [expr {$y + 0.1}]
+    }
+    return $routed
 }
 
 # Guard ring on the box's outline, tapped on the side that faces the channel
@@ -289,52 +353,71 @@ proc route_channel {pins y_low first} {
     return [list $tracks $extent [expr {$y - $track_pitch / 2.0}]]
 }
 
-# Width of a row as place_row would draw it
-proc row_width {row} {
-    global diff_space pin_pitch
-    set x 0.0
-    set last_pin -1e9
-    foreach unit $row {
-        lassign $unit name model w l
-        set geometry [unit_geometry $model $w $l]
-        set shift [expr {$last_pin + $pin_pitch - [dict get $geometry source_x]}]
-        if {$shift > $x} {
-            set x $shift
-        }
-        set x [grid_snap $x]
-        set last_pin [expr {$x + max([dict get $geometry gate_x], [dict get $geometry drain_x])}]
-        set x [expr {$x + [dict get $geometry width] + $diff_space}]
+proc offset_all {positions offset} {
+    set moved {}
+    foreach x $positions {
+        lappend moved [grid_snap [expr {$x + $offset}]]
     }
-    return [expr {max($x, $last_pin + $pin_pitch)}]
+    return $moved
 }
 
 load comparator -force
 box values 0 0 0 0
 
-# row 1 and its channel
+# row 1: left half, tail device on the axis, mirrored right half
 set ring1_bottom 0.0
-lassign [place_row $input_row 0.0 [expr {$ring1_bottom + $ring_margin + 0.3}] 0 {}] pins1 right1 edge1
-set ring1_top [expr {$edge1 + $ring_margin}]
-lappend pins1 [draw_ring p -$ring_margin $ring1_bottom [expr {$right1 + $ring_margin}] $ring1_top vsub $right1 $ring1_top]
+set row_y [expr {$ring1_bottom + $ring_margin + 0.3}]
+lassign [plan_row $input_half 0.0] positions1 right1 last1
+set x_tail [centre_x $tail_unit $last1]
+set axis [expr {$x_tail + [dict get [unit_geometry nfet_01v8 1 0.5] width] / 2.0}]
+lassign [draw_row $input_half $positions1 $row_y] pins1 top1
+lassign [draw_row [list $tail_unit] [list $x_tail] $row_y] tail_pins tail_top
+lassign [draw_row $input_half $positions1 $row_y $axis {}] mirror_pins mirror_top
+set pins1 [concat $pins1 $tail_pins $mirror_pins]
+set ring1_top [expr {max($top1, $tail_top) + $ring_margin}]
+# the tap sits at the left end, clear of the dummy's risers
+lappend pins1 [draw_ring p -1.0 $ring1_bottom [expr {2.0 * $axis + 1.0}] $ring1_top vsub -0.45 $ring1_top]
 lassign [route_channel $pins1 [expr {$ring1_top + 0.5}] {}] tracks1 extent1 channel1_top
 
-# rows 2 and 3 meet above the cascodes
-set middle 0.0
-foreach pin $pins1 {
-    if {[lindex $pin 0] eq "clki"} {
-        set middle [lindex $pin 1]
-    }
-}
+# rows 2 and 3: NMOS half, gap, PMOS half, tail2 device on the axis, and the
+# mirror images, planned from zero and then moved onto the axis of row 1
+set ring_gap 1.2
+lassign [plan_row $nmos_half 0.0] nmos_positions nmos_right nmos_last
+set pmos_start [expr {$nmos_right + 2.0 * $ring_margin + $ring_gap}]
+lassign [plan_row $pmos_half $pmos_start] pmos_positions pmos_right pmos_last
+set x_tail2 [centre_x $tail2_unit $pmos_last]
+set axis2 [expr {$x_tail2 + [dict get [unit_geometry pfet_01v8 4 0.15] width] / 2.0}]
+set shift [expr {$axis - $axis2}]
+set nmos_positions [offset_all $nmos_positions $shift]
+set pmos_positions [offset_all $pmos_positions $shift]
+set x_tail2 [grid_snap [expr {$x_tail2 + $shift}]]
+set nmos_left [expr {[lindex $nmos_positions 0]}]
+set nmos_right [expr {$nmos_right + $shift}]
+set pmos_left [expr {$pmos_start + $shift}]
+
 set ring2_bottom [expr {$channel1_top + 0.5}]
 set row_y [expr {$ring2_bottom + $ring_margin + 0.3}]
-set x2 [grid_snap [expr {$middle - 1.2 - [row_width $nmos_row]}]]
-set x3 [grid_snap [expr {$middle + 1.2}]]
-lassign [place_row $nmos_row $x2 $row_y 0 {}] pins2 right2 edge2
-lassign [place_row $pmos_row $x3 $row_y 0 {}] pins3 right3 edge3
-set ring2_top [expr {max($edge2, $edge3) + $ring_margin}]
-lappend pins2 [draw_ring p [expr {$x2 - $ring_margin}] $ring2_bottom [expr {$right2 + $ring_margin}] $ring2_top vsub $right2 $ring2_top]
-lappend pins3 [draw_ring n [expr {$x3 - $ring_margin}] $ring2_bottom [expr {$right3 + $ring_margin}] $ring2_top vdda $right3 $ring2_top]
-lassign [route_channel [concat $pins2 $pins3] [expr {$ring2_top + 0.6}] {dp dn lp ln tail2 lpb lnb q qb}] tracks2 extent2 channel2_top
+lassign [draw_row $nmos_half $nmos_positions $row_y] nmos_pins nmos_top
+lassign [draw_row $nmos_half $nmos_positions $row_y $axis $rename] nmos_mirror_pins nmos_mirror_top
+lassign [draw_row $pmos_half $pmos_positions $row_y] pmos_pins pmos_top
+lassign [draw_row [list $tail2_unit] [list $x_tail2] $row_y] tail2_pins tail2_top
+lassign [draw_row $pmos_half $pmos_positions $row_y $axis $rename] pmos_mirror_pins pmos_mirror_top
+set ring2_top [expr {max($nmos_top, $pmos_top, $tail2_top) + $ring_margin}]
+set pins2 [join_locals [concat $nmos_pins $nmos_mirror_pins $pmos_pins $tail2_pins $pmos_mirror_pins]]
+
+# guard rings: an NMOS ring at each end and the n-well between them
+set outer [expr {$nmos_left - $ring_margin}]
+lappend pins2 [draw_ring p $outer $ring2_bottom [expr {$nmos_right + $ring_margin}] $ring2_top vsub $nmos_right $ring2_top]
+lappend pins2 [draw_ring p [expr {2.0 * $axis - $nmos_right - $ring_margin}] $ring2_bottom [expr {2.0 * $axis - $outer}] $ring2_top \
+    vsub [expr {2.0 * $axis - $nmos_right}] $ring2_top]
+set well_left [expr {$pmos_left - $ring_margin}]
+lappend pins2 [draw_ring n $well_left $ring2_bottom [expr {2.0 * $axis - $well_left}] $ring2_top vdda [expr {$pmos_left - 0.2}] $ring2_top]
+set pins2 [concat $pins2 [list [list vdda [expr {2.0 * $axis - $pmos_left + 0.2}] [grid_snap $ring2_top]]]]
+set x [grid_snap [expr {2.0 * $axis - $pmos_left + 0.2}]]
+set y [grid_snap $ring2_top]
+rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+via1_at $x $y
+lassign [route_channel $pins2 [expr {$ring2_top + 0.6}] {dp dn lp ln tail2 lpb lnb q qb}] tracks2 extent2 channel2_top
 
 # metal4 columns for the nets of both channels, each near its pins
 set columns {}

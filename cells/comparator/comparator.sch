@@ -634,7 +634,7 @@ C {devices/lab_pin.sym} 920 -290 2 0 {name=l133 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 920 -230 2 0 {name=l134 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 920 -260 2 0 {name=l135 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 880 -260 0 0 {name=l136 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 780 0 0 {name=M40
+C {sky130_fd_pr/nfet_01v8.sym} 3000 780 0 0 {name=M40
 L=1
 W=1
 nf=1
@@ -645,15 +645,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 750 2 0 {name=l137 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3020 810 2 0 {name=l138 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3020 780 2 0 {name=l139 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2980 780 0 0 {name=l140 sig_type=std_logic lab=qm}
-T {gate capacitance on the stack nodes: qm and qbm float when both inputs switch and were pulled 0.27 V below vssa} 2960 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 780 0 0 {name=M41
+C {devices/lab_pin.sym} 3020 750 2 0 {name=l137 sig_type=std_logic lab=qm}
+C {devices/lab_pin.sym} 3020 810 2 0 {name=l138 sig_type=std_logic lab=qm}
+C {devices/lab_pin.sym} 3020 780 2 0 {name=l139 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 2980 780 0 0 {name=l140 sig_type=std_logic lab=vdda}
+T {NMOS capacitors from the stack nodes to vdda: qm and qbm float when both inputs switch and were pulled 0.27 V below vssa} 2960 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M41
 L=1
 W=1
 nf=1
@@ -664,13 +664,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 750 2 0 {name=l141 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3620 810 2 0 {name=l142 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3620 780 2 0 {name=l143 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3580 780 0 0 {name=l144 sig_type=std_logic lab=qbm}
+C {devices/lab_pin.sym} 3620 750 2 0 {name=l141 sig_type=std_logic lab=qbm}
+C {devices/lab_pin.sym} 3620 810 2 0 {name=l142 sig_type=std_logic lab=qbm}
+C {devices/lab_pin.sym} 3620 780 2 0 {name=l143 sig_type=std_logic lab=vsub}
+C {devices/lab_pin.sym} 3580 780 0 0 {name=l144 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 780 0 0 {name=M42
 L=1
 W=1
