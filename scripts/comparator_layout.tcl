@@ -77,18 +77,18 @@ set tail_unit {M1 nfet_01v8 1 0.5 vssa clki tail}
 set nmos_half {
     {M14 nfet_01v8 1 0.15 vssa clkc clkb}
     {M28 nfet_01v8 1 0.15 vssa q compb}
-    {M20 nfet_01v8 1 0.15 vssa qb =qm}
+    {M20 nfet_01v8 2 0.15 vssa qb =qm}
     {M40 nfet_01v8 1 1 =qm vdda =qm}
-    {M19 nfet_01v8 1 0.15 =qm lpb q}
+    {M19 nfet_01v8 2 0.15 =qm lpb q}
     {M42 nfet_01v8 1 1 vssa lpb vssa}
-    {M30 nfet_01v8 0.5 0.15 vssa lp lpb}
+    {M30 nfet_01v8 1 0.15 vssa lp lpb}
     {M6 nfet_01v8 2 0.3 vssa ln lp}
     {M10 nfet_01v8 4 0.3 vssa dp lp}
 }
 set pmos_half {
     {M13 pfet_01v8 2 0.15 vdda clkc clkb}
     {M27 pfet_01v8 2 0.15 vdda q compb}
-    {M17 pfet_01v8 1 0.15 vdda lpb q}
+    {M17 pfet_01v8 2 0.15 vdda lpb q}
     {M18 pfet_01v8 1 0.15 vdda qb q}
     {M29 pfet_01v8 1 0.15 vdda lp lpb}
     {M4 pfet_01v8 1 0.15 vdda clki dp}

@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l68 sig_type=std_logic lab=lp}
 T {equal inverters: the loads on lp and ln do not depend on the state the latch holds} 2360 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 260 0 0 {name=M30
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 2720 0 2 0 {name=l75 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l76 sig_type=std_logic lab=ln}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 260 0 0 {name=M32
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 2720 260 2 0 {name=l79 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 2680 260 0 0 {name=l80 sig_type=std_logic lab=ln}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M17
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 3320 0 2 0 {name=l87 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l88 sig_type=std_logic lab=qb}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 260 0 0 {name=M19
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 3020 260 2 0 {name=l91 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 2980 260 0 0 {name=l92 sig_type=std_logic lab=lpb}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 520 0 0 {name=M20
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 3020 520 2 0 {name=l95 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 2980 520 0 0 {name=l96 sig_type=std_logic lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=M21
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 3920 0 2 0 {name=l103 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l104 sig_type=std_logic lab=q}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 260 0 0 {name=M23
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 3620 260 2 0 {name=l107 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 3580 260 0 0 {name=l108 sig_type=std_logic lab=lnb}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 520 0 0 {name=M24
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
