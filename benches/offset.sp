@@ -45,7 +45,7 @@ foreach node $internal
 end
 let overshoot = 0
 set overshoot_node = none
-set kick = 0.05
+set preset = 0.05
 set range = 0.04
 set steps = 15
 
@@ -70,8 +70,8 @@ foreach cmv 0.70 0.82
       let vn = $cmv - $middle/2
       alter vsetp dc = $&vp
       alter vsetn dc = $&vn
-      let bp = 0.45 - $sign*$kick
-      let bn = 0.45 + $sign*$kick
+      let bp = 0.45 - $sign*$preset
+      let bn = 0.45 + $sign*$preset
       alter @vbotp[pwl] = [ 0 0.45 1n 0.45 1.5n $&bp 36.75n $&bp 37.25n 0.45 ]
       alter @vbotn[pwl] = [ 0 0.45 1n 0.45 1.5n $&bn 36.75n $&bn 37.25n 0.45 ]
       tran 10p 110n 0 0.1n
@@ -140,7 +140,8 @@ echo "largest excursion: $overshoot_node"
 * The bottom plates sit behind the DAC's real unequal impedances: the p half
 * on the vref branches (0.42 ns on 2.71 pF) and the n half on the vssa
 * branches (0.3 ns). The trip point moves by the part of the kick that comes
-* back differentially before the latch fires.
+* back differentially before the latch fires. The search repeats the one at
+* 0.82 V after a low decision, so the shift is the kick alone.
 alter rbotp = 155
 alter rbotn = 111
 let low = -$range
@@ -154,8 +155,8 @@ repeat $steps
   let vn = 0.82 - $middle/2
   alter vsetp dc = $&vp
   alter vsetn dc = $&vn
-  let bp = 0.45 - $kick
-  let bn = 0.45 + $kick
+  let bp = 0.45 - $preset
+  let bn = 0.45 + $preset
   alter @vbotp[pwl] = [ 0 0.45 1n 0.45 1.5n $&bp 36.75n $&bp 37.25n 0.45 ]
   alter @vbotn[pwl] = [ 0 0.45 1n 0.45 1.5n $&bn 36.75n $&bn 37.25n 0.45 ]
   tran 10p 110n 0 0.1n
@@ -184,8 +185,8 @@ let vp = 0.70 + vd/2
 let vn = 0.70 - vd/2
 alter vsetp dc = $&vp
 alter vsetn dc = $&vn
-let bp = 0.45 - $kick
-let bn = 0.45 + $kick
+let bp = 0.45 - $preset
+let bn = 0.45 + $preset
 alter @vbotp[pwl] = [ 0 0.45 1n 0.45 1.5n $&bp 36.75n $&bp 37.25n 0.45 ]
 alter @vbotn[pwl] = [ 0 0.45 1n 0.45 1.5n $&bn 36.75n $&bn 37.25n 0.45 ]
 tran 10p 110n 0 0.05n
@@ -194,9 +195,6 @@ let tclkc = -1
 let tcomp = -1
 meas tran tclkc when v(clkc)=half rise=2
 meas tran tcomp when v(comp)=half rise=1 td=60n
-let common = (v(inp) + v(inn))/2
-meas tran common_before find common at=70n
-meas tran common_decision find common at=$&tcomp
 if tclkc < 0
   echo "error: clkc did not rise"
   quit 1
@@ -207,6 +205,11 @@ if tcomp < tclkc
 end
 let decision_ns = 1e9*(tcomp - tclkc)
 echo "decision_ns = $&decision_ns"
+
+* common-mode kick on the top plates, from before clkc rises to the decision
+let common = (v(inp) + v(inn))/2
+meas tran common_before find common at=70n
+meas tran common_decision find common at=$&tcomp
 let kick_cm_mv = 1000*(common_before - common_decision)
 echo "kick_cm_mv = $&kick_cm_mv"
 

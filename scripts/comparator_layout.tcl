@@ -1,13 +1,5 @@
-# Draws the plumsar comparator in Magic from the kit's device generators.
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/comparator_layout.tcl
-# with the environment variable LAYOUT_OUT naming the output folder.
-#
-# Every device is a row of single-finger units from the generator, and each
-# row sits in its own guard ring. The input stage has a channel of its own
-# above it. Above that channel the NMOS and the PMOS of the second stage,
-# latch and clock stand side by side under a second channel. Every terminal
-# reaches one metal3 track of its net in metal2, and the few nets of both
-# channels join on metal4 columns.
+# Draws the plumsar comparator in Magic from the kit's device generators, into
+# the folder named by LAYOUT_OUT (see the layout target of the Makefile).
 
 set out $env(LAYOUT_OUT)
 file mkdir $out
@@ -361,6 +353,9 @@ proc offset_all {positions offset} {
     return $moved
 }
 
+# Every device is a row of single-finger units, each row in its own guard
+# ring. Terminals rise in metal2 to one metal3 track a net in the channel
+# above their row, and the nets of both channels join on metal4 columns.
 load comparator -force
 box values 0 0 0 0
 
