@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout demo blocks crossings test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -28,10 +28,10 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 	  -o $(abspath $(NETLIST)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# drawn capacitor DAC: layout, GDS and Magic's extraction for the placement test
+# drawn blocks: layout, GDS and, for cdac, Magic's extraction for the placement test
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
-layout: $(LAYOUT)/cdac.gds
+layout: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds
 
 $(LAYOUT)/cdac.gds: scripts/cdac_layout.tcl
 	@mkdir -p $(LAYOUT)
@@ -39,10 +39,19 @@ $(LAYOUT)/cdac.gds: scripts/cdac_layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@test -s $(LAYOUT)/cdac.gds && test -s $(LAYOUT)/cdac.ext || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
-# picture of the drawn array, made by hand after a layout change
+$(LAYOUT)/comparator.gds: scripts/comparator_layout.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/comparator.mag $(LAYOUT)/comparator.gds
+	LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath scripts/comparator_layout.tcl) < /dev/null > $(LAYOUT)/comparator.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/comparator.log; exit 1; }
+	@test -s $@ || { echo "no comparator.gds"; exit 1; }
+
+# pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3
-doc/cdac_layout.png: $(LAYOUT)/cdac.gds scripts/cdac_plot.py
-	$(PYTHON_EXE) scripts/cdac_plot.py $< $@
+pictures: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/cdac.gds doc/cdac_layout.png 1200 680
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/comparator.gds doc/comparator_layout.png 900 600
 
 # SAR logic on the kit's standard cells
 $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
@@ -103,6 +112,7 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 
 signoff: netlists layout
 	signoff run signoff/cdac.toml
+	signoff run signoff/comparator.toml
 	signoff run signoff/plumsar.toml
 
 clean:

@@ -1,12 +1,11 @@
-# Renders build/layout/cdac.gds to doc/cdac_layout.png with the kit's layer colours.
-# Usage: python3 scripts/cdac_plot.py [GDS] [PNG]
+# Picture of a built layout with the kit's layer colours
+# Usage: python3 scripts/layout_png.py GDS PNG WIDTH HEIGHT
 import os
 import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/cdac.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/cdac_layout.png"
+gds, png, width, height = sys.argv[1], sys.argv[2], int(sys.argv[3]), int(sys.argv[4])
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
@@ -16,4 +15,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 680)
+view.save_image(png, width, height)
