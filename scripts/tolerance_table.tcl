@@ -1,0 +1,154 @@
+# Table of the tolerance test: quiet conversions at the decks' setting and one decade tighter
+
+source [file join [file dirname [file normalize [info script]]] read_codes.tcl]
+
+namespace eval tolerance {
+    variable corners {typical slow_cold fast_hot}
+    variable benches {quiet quiet_tight}
+    variable vref 0.9
+}
+
+proc tolerance::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Effort figures from the rusage lines of one run log
+proc tolerance::effort {path} {
+    set text [read_file $path]
+    set figures [dict create]
+    foreach {key pattern} {
+        points {Transient timepoints = (\d+)}
+        rejected {Rejected timepoints = (\d+)}
+        iterations {Transient iterations = (\d+)}
+        cpu_s {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
+    } {
+        if {![regexp $pattern $text -> value]} {
+            error "$path has no line matching '$pattern'"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# Simulator options of one run as written in its deck, and its digital supply
+proc tolerance::deck_settings {path} {
+    set options {}
+    set vddd ""
+    foreach line [split [read_file $path] "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.?options?\s+(.*)$} $line -> words]} {
+            foreach word $words {
+                if {![string match -nocase seed=* $word]} {
+                    lappend options $word
+                }
+            }
+        }
+        regexp {^\.param\s+vddd\s*=\s*([0-9.]+)} $line -> vddd
+    }
+    if {$options eq {}} {
+        error "$path sets no simulator options"
+    }
+    if {$vddd eq ""} {
+        error "$path gives no vddd"
+    }
+    return [list [join $options " "] $vddd]
+}
+
+# One run: its codes, effort and setting
+proc tolerance::run {folder} {
+    variable vref
+    lassign [deck_settings [file join $folder run.sp]] setting vddd
+    set codes {}
+    foreach record [read_codes::conversions [file join $folder conversions.dat] $vref $vddd] {
+        lappend codes [dict get $record code]
+    }
+    if {$codes eq {}} {
+        error "$folder holds no conversion"
+    }
+    set result [effort [file join $folder run.log]]
+    dict set result codes $codes
+    dict set result setting $setting
+    return $result
+}
+
+# A corner passes when the quiet run gives one code and the tighter run the same codes
+proc tolerance::verdict {quiet tight} {
+    set codes [dict get $quiet codes]
+    if {[llength [lsort -unique $codes]] != 1} {
+        return "fails, the codes differ"
+    }
+    if {$codes ne [dict get $tight codes]} {
+        return "fails, the tighter setting changes the codes"
+    }
+    return "passes"
+}
+
+proc tolerance::table {root label} {
+    variable corners
+    variable benches
+    set lines [list "# Tolerance test" ""]
+    lappend lines "Five quiet conversions of a normal-range input half an LSB above the 511/512\
+        transition, at each corner, with the simulator setting of the whole-converter decks\
+        (bench quiet) and with reltol one decade tighter (bench quiet_tight). Run: $label." ""
+    lappend lines "| corner | bench | setting | codes | time points | rejected | iterations | CPU s | CPU s a conversion |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set verdicts {}
+    set failed 0
+    foreach corner $corners {
+        set runs [dict create]
+        foreach bench $benches {
+            set result [run [file join $root spec $bench $corner]]
+            dict set runs $bench $result
+            set count [llength [dict get $result codes]]
+            lappend lines [format "| %s | %s | %s | %s | %d | %d | %d | %.0f | %.0f |" \
+                $corner $bench [dict get $result setting] [join [dict get $result codes] ", "] \
+                [dict get $result points] [dict get $result rejected] [dict get $result iterations] \
+                [dict get $result cpu_s] [expr {[dict get $result cpu_s] / $count}]]
+        }
+        set verdict [verdict [dict get $runs quiet] [dict get $runs quiet_tight]]
+        if {$verdict ne "passes"} {
+            set failed 1
+        }
+        lappend verdicts "- $corner: $verdict"
+    }
+    lappend lines "" {*}$verdicts
+    return [list [join $lines "\n"] $failed]
+}
+
+proc tolerance::main {arguments} {
+    set options [dict create --root "" --out "" --label ""]
+    if {[llength $arguments] % 2} {
+        error "usage: tolerance_table.tcl --root FOLDER --out FILE --label TEXT"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    dict for {key value} $options {
+        if {$value eq ""} {
+            error "$key is not given"
+        }
+    }
+    lassign [table [dict get $options --root] [dict get $options --label]] text failed
+    set channel [open [dict get $options --out] w]
+    puts $channel $text
+    close $channel
+    puts $text
+    return $failed
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {tolerance::main $::argv} result]} {
+        puts stderr "tolerance_table: $result"
+        exit 1
+    }
+    exit $result
+}
