@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists demo blocks test unit rtl-test gate-test signoff clean
+.PHONY: all netlists demo blocks tolerance test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -60,6 +60,17 @@ blocks: netlists
 	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# tolerance test of the whole-converter decks, outside CI: five quiet conversions
+# at each corner with the decks' setting and with reltol one decade tighter
+TOLERANCE      := $(BUILD)/tolerance
+TOLERANCE_JOBS ?= 3
+tolerance: netlists
+	signoff sim benches/tolerance.toml quiet quiet_tight --corner typical,slow_cold,fast_hot \
+	  -j $(TOLERANCE_JOBS) --out $(TOLERANCE) > $(BUILD)/tolerance.log 2>&1 \
+	  || { tail -20 $(BUILD)/tolerance.log; exit 1; }
+	tclsh scripts/tolerance_table.tcl --root $(TOLERANCE) --out doc/tolerance.md \
+	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $(TOLERANCE_JOBS) runs at once on $$(nproc) cores"
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff

@@ -10,9 +10,6 @@ vripple vddd_ripple 0 0
 
 .control
 set num_threads=1
-* KLU and device bypass for speed. trtol stays at its default: a looser one
-* let the latch regenerate in steps too coarse to decide a 1 LSB input.
-option klu bypass=1
 save v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(range_src)
 tran 1n 2125n 0 5n
@@ -21,6 +18,6 @@ linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3)
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.dat all
-rusage time
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -17,9 +17,6 @@ bripple vddd_ripple 0 v = 25m * sin(2 * pi * 4.7e6 * time) * v(ripple_on)
 
 .control
 set num_threads=1
-* KLU and device bypass for speed. trtol stays at its default: a looser one
-* let the latch regenerate in steps too coarse to decide a 1 LSB input.
-option klu bypass=1
 save v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(range_src) v(ripple_on)
 tran 1n 9125n 0 5n
@@ -30,5 +27,5 @@ linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3)
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.dat all
-rusage time
+rusage time tranpoints rejected traniter
 .endc

@@ -36,28 +36,30 @@ proc tolerance::effort {path} {
     return $figures
 }
 
-# Simulator options of one run as written in its deck, and its digital supply
+# Simulator options of one run as its deck leaves them (a later option line wins),
+# and its digital supply
 proc tolerance::deck_settings {path} {
-    set options {}
+    set options [dict create]
     set vddd ""
     foreach line [split [read_file $path] "\n"] {
         set line [string trim $line]
         if {[regexp -nocase {^\.?options?\s+(.*)$} $line -> words]} {
             foreach word $words {
-                if {![string match -nocase seed=* $word]} {
-                    lappend options $word
+                set pair [split $word =]
+                if {[string tolower [lindex $pair 0]] ne "seed"} {
+                    dict set options [string tolower [lindex $pair 0]] $word
                 }
             }
         }
         regexp {^\.param\s+vddd\s*=\s*([0-9.]+)} $line -> vddd
     }
-    if {$options eq {}} {
+    if {[dict size $options] == 0} {
         error "$path sets no simulator options"
     }
     if {$vddd eq ""} {
         error "$path gives no vddd"
     }
-    return [list [join $options " "] $vddd]
+    return [list [join [dict values $options] " "] $vddd]
 }
 
 # One run: its codes, effort and setting

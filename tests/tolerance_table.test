@@ -71,9 +71,9 @@ test effort-known {points, rejected points, iterations and CPU seconds come from
     list [dict get $run points] [dict get $run rejected] [dict get $run iterations] [dict get $run cpu_s]
 } -result {21840 3120 61022 412.5}
 
-test setting {the setting lists the deck's options in order and leaves out the seed} -body {
+test setting {the control section's reltol replaces the deck's, and the seed is left out} -body {
     lindex [tolerance::deck_settings [file join $here cases tolerance_run.sp]] 0
-} -result {reltol=1e-4 method=gear reltol=1e-5}
+} -result {reltol=1e-5 method=gear}
 
 test pass {one code at both settings passes} -body {
     set root [write_test pass {512 512 512 512 512} {512 512 512 512 512}]
@@ -85,7 +85,7 @@ test row {a row gives CPU seconds a conversion} -body {
     set text [lindex [tolerance::table $root "test"] 0]
     regexp -line {^\| typical \| quiet \|.*$} $text line
     set line
-} -result {| typical | quiet | reltol=1e-4 method=gear reltol=1e-5 | 512, 512, 512, 512, 512 | 21840 | 3120 | 61022 | 412 | 82 |}
+} -result {| typical | quiet | reltol=1e-5 method=gear | 512, 512, 512, 512, 512 | 21840 | 3120 | 61022 | 412 | 82 |}
 
 test wander {codes that differ at the deck's setting fail} -body {
     set quiet [dict create codes {512 511 512 512 512}]
