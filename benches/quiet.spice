@@ -18,5 +18,5 @@ linearize v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3)
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.dat all
-rusage time tranpoints rejected traniter
+rusage time tranpoints rejected traniter space
 .endc

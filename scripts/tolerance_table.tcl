@@ -27,6 +27,7 @@ proc tolerance::effort {path} {
         rejected {Rejected timepoints = (\d+)}
         iterations {Transient iterations = (\d+)}
         cpu_s {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
+        memory_mb {Maximum ngspice program size = +([0-9.]+) MB}
     } {
         if {![regexp $pattern $text -> value]} {
             error "$path has no line matching '$pattern'"
@@ -98,8 +99,8 @@ proc tolerance::table {root label} {
     lappend lines "Five quiet conversions of a normal-range input half an LSB above the 511/512\
         transition, at each corner, with the simulator setting of the whole-converter decks\
         (bench quiet) and with reltol one decade tighter (bench quiet_tight). Run: $label." ""
-    lappend lines "| corner | bench | setting | codes | time points | rejected | iterations | CPU s | CPU s a conversion |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| corner | bench | setting | codes | time points | rejected | iterations | CPU s | CPU s a conversion | peak MB |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     set verdicts {}
     set failed 0
     foreach corner $corners {
@@ -108,10 +109,11 @@ proc tolerance::table {root label} {
             set result [run [file join $root spec $bench $corner]]
             dict set runs $bench $result
             set count [llength [dict get $result codes]]
-            lappend lines [format "| %s | %s | %s | %s | %d | %d | %d | %.0f | %.0f |" \
+            lappend lines [format "| %s | %s | %s | %s | %d | %d | %d | %.0f | %.0f | %.0f |" \
                 $corner $bench [dict get $result setting] [join [dict get $result codes] ", "] \
                 [dict get $result points] [dict get $result rejected] [dict get $result iterations] \
-                [dict get $result cpu_s] [expr {[dict get $result cpu_s] / $count}]]
+                [dict get $result cpu_s] [expr {[dict get $result cpu_s] / $count}] \
+                [dict get $result memory_mb]]
         }
         set verdict [verdict [dict get $runs quiet] [dict get $runs quiet_tight]]
         if {$verdict ne "passes"} {

@@ -65,11 +65,12 @@ test codes-known {a run reads its five codes} -body {
     dict get [tolerance::run [file join $root spec quiet typical]] codes
 } -result {512 512 511 512 513}
 
-test effort-known {points, rejected points, iterations and CPU seconds come from the log} -body {
+test effort-known {points, rejected points, iterations, CPU seconds and memory come from the log} -body {
     set root [write_test effort {512 512 512 512 512} {512 512 512 512 512}]
     set run [tolerance::run [file join $root spec quiet typical]]
-    list [dict get $run points] [dict get $run rejected] [dict get $run iterations] [dict get $run cpu_s]
-} -result {21840 3120 61022 412.5}
+    list [dict get $run points] [dict get $run rejected] [dict get $run iterations] \
+        [dict get $run cpu_s] [dict get $run memory_mb]
+} -result {21840 3120 61022 412.5 1490.264}
 
 test setting {the control section's reltol replaces the deck's, and the seed is left out} -body {
     lindex [tolerance::deck_settings [file join $here cases tolerance_run.sp]] 0
@@ -85,7 +86,7 @@ test row {a row gives CPU seconds a conversion} -body {
     set text [lindex [tolerance::table $root "test"] 0]
     regexp -line {^\| typical \| quiet \|.*$} $text line
     set line
-} -result {| typical | quiet | reltol=1e-5 method=gear | 512, 512, 512, 512, 512 | 21840 | 3120 | 61022 | 412 | 82 |}
+} -result {| typical | quiet | reltol=1e-5 method=gear | 512, 512, 512, 512, 512 | 21840 | 3120 | 61022 | 412 | 82 | 1490 |}
 
 test wander {codes that differ at the deck's setting fail} -body {
     set quiet [dict create codes {512 511 512 512 512}]
