@@ -62,15 +62,20 @@ blocks: netlists
 	done
 
 # tolerance test of the whole-converter decks, outside CI: five quiet conversions
-# at each corner with the decks' setting and with reltol one decade tighter
-TOLERANCE      := $(BUILD)/tolerance
-TOLERANCE_JOBS ?= 3
+# at each corner with the decks' setting and one decade tighter. The
+# slower tighter runs start first, so four simulations at most run side by side.
+TOLERANCE := $(BUILD)/tolerance
+CORNERS   := typical,slow_cold,fast_hot
 tolerance: netlists
-	signoff sim benches/tolerance.toml quiet quiet_tight --corner typical,slow_cold,fast_hot \
-	  -j $(TOLERANCE_JOBS) --out $(TOLERANCE) > $(BUILD)/tolerance.log 2>&1 \
-	  || { tail -20 $(BUILD)/tolerance.log; exit 1; }
+	@mkdir -p $(TOLERANCE)
+	signoff sim benches/tolerance.toml quiet_tight --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet_tight \
+	  > $(BUILD)/tolerance_tight.log 2>&1 & tight=$$!; \
+	signoff sim benches/tolerance.toml quiet --corner $(CORNERS) -j 1 --out $(TOLERANCE)/quiet \
+	  > $(BUILD)/tolerance_quiet.log 2>&1; quiet=$$?; \
+	wait $$tight; tight=$$?; \
+	[ $$quiet = 0 ] && [ $$tight = 0 ] || { tail -20 $(BUILD)/tolerance_*.log; exit 1; }
 	tclsh scripts/tolerance_table.tcl --root $(TOLERANCE) --out doc/tolerance.md \
-	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $(TOLERANCE_JOBS) runs at once on $$(nproc) cores"
+	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $$(nproc) cores"
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff

@@ -3,11 +3,11 @@
 .include ../spice/plumsar.spice
 
 * simulator setting of every whole-converter deck, kept by the tolerance test
-* reltol 1e-4 holds a floating top plate well inside half an LSB, where 1e-3 let the
-* codes wander. ngspice's truncation test scales with reltol times trtol, so trtol 70
-* keeps the time step of the default 1e-3 and 7 while each point converges ten times
-* tighter. Gear damps the package inductors, where trap rang from point to point.
-.options reltol=1e-4 trtol=70 method=gear klu bypass=1
+* reltol 1e-4 holds a floating top plate well inside half an LSB. ngspice scales its
+* truncation test by reltol times trtol, so trtol 25 gives 2.5e-3, tighter than the
+* default 7e-3 that moved a quiet code by 3 LSB once the package was shorted.
+* Gear damps the package inductors, where trap rang from point to point.
+.options reltol=1e-4 trtol=25 method=gear klu bypass=1
 
 * supplies, each pin through 1 ohm and 1 nH
 vdda_src vdda_s 0 {vdd}

@@ -98,7 +98,8 @@ proc tolerance::table {root label} {
     set lines [list "# Tolerance test" ""]
     lappend lines "Five quiet conversions of a normal-range input half an LSB above the 511/512\
         transition, at each corner, with the simulator setting of the whole-converter decks\
-        (bench quiet) and with reltol one decade tighter (bench quiet_tight). Run: $label." ""
+        (bench quiet) and with reltol one decade tighter (bench quiet_tight).\
+        A corner passes when the quiet run gives one code and the tighter run the same five. Run: $label." ""
     lappend lines "| corner | bench | setting | codes | time points | rejected | iterations | CPU s | CPU s a conversion | peak MB |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     set verdicts {}
@@ -106,7 +107,7 @@ proc tolerance::table {root label} {
     foreach corner $corners {
         set runs [dict create]
         foreach bench $benches {
-            set result [run [file join $root spec $bench $corner]]
+            set result [run [file join $root $bench spec $bench $corner]]
             dict set runs $bench $result
             set count [llength [dict get $result codes]]
             lappend lines [format "| %s | %s | %s | %s | %d | %d | %d | %.0f | %.0f | %.0f |" \

@@ -43,7 +43,7 @@ proc write_codes {path codes} {
 
 # A run folder as signoff sim leaves it: deck, log and codes
 proc write_run {root bench corner codes} {
-    set folder [file join $root spec $bench $corner]
+    set folder [file join $root $bench spec $bench $corner]
     file mkdir $folder
     file copy -force [file join $::here cases tolerance_run.sp] [file join $folder run.sp]
     file copy -force [file join $::here cases tolerance_run.log] [file join $folder run.log]
@@ -62,12 +62,12 @@ proc write_test {name quiet tight} {
 
 test codes-known {a run reads its five codes} -body {
     set root [write_test known {512 512 511 512 513} {512 512 512 512 512}]
-    dict get [tolerance::run [file join $root spec quiet typical]] codes
+    dict get [tolerance::run [file join $root quiet spec quiet typical]] codes
 } -result {512 512 511 512 513}
 
 test effort-known {points, rejected points, iterations, CPU seconds and memory come from the log} -body {
     set root [write_test effort {512 512 512 512 512} {512 512 512 512 512}]
-    set run [tolerance::run [file join $root spec quiet typical]]
+    set run [tolerance::run [file join $root quiet spec quiet typical]]
     list [dict get $run points] [dict get $run rejected] [dict get $run iterations] \
         [dict get $run cpu_s] [dict get $run memory_mb]
 } -result {21840 3120 61022 412.5 1490.264}
@@ -119,13 +119,13 @@ test one-corner {a failure at one corner fails the table} -body {
 
 test missing-run {a corner that was not run fails} -body {
     set root [write_test missing {512 512 512 512 512} {512 512 512 512 512}]
-    file delete -force [file join $root spec quiet_tight slow_cold]
+    file delete -force [file join $root quiet_tight spec quiet_tight slow_cold]
     tolerance::table $root "test"
 } -returnCodes error -match glob -result {cannot read *slow_cold*}
 
 test garbled-log {a log without the effort lines fails} -body {
     set root [write_test garbled {512 512 512 512 512} {512 512 512 512 512}]
-    set channel [open [file join $root spec quiet typical run.log] w]
+    set channel [open [file join $root quiet spec quiet typical run.log] w]
     puts $channel "Total analysis time (seconds) = 412.5"
     close $channel
     tolerance::table $root "test"
@@ -141,7 +141,7 @@ test no-options {a deck without options fails} -body {
 
 test no-conversions {a run without a done pulse fails} -body {
     set root [write_test empty {} {}]
-    tolerance::run [file join $root spec quiet typical]
+    tolerance::run [file join $root quiet spec quiet typical]
 } -returnCodes error -match glob -result {*no conversion}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
