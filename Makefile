@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -89,6 +89,22 @@ blocks: netlists
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
 	tclsh scripts/crossings.tcl doc/crossings.md
+
+# tolerance test of the whole-converter decks, outside CI: five quiet conversions
+# at each corner with the decks' setting and one decade tighter. The
+# slower tighter runs start first, so four simulations at most run side by side.
+TOLERANCE := $(BUILD)/tolerance
+CORNERS   := typical,slow_cold,fast_hot
+tolerance: netlists
+	@mkdir -p $(TOLERANCE)
+	signoff sim benches/tolerance.toml quiet_tight --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet_tight \
+	  > $(BUILD)/tolerance_tight.log 2>&1 & tight=$$!; \
+	signoff sim benches/tolerance.toml quiet --corner $(CORNERS) -j 1 --out $(TOLERANCE)/quiet \
+	  > $(BUILD)/tolerance_quiet.log 2>&1; quiet=$$?; \
+	wait $$tight; tight=$$?; \
+	[ $$quiet = 0 ] && [ $$tight = 0 ] || { tail -20 $(BUILD)/tolerance_*.log; exit 1; }
+	tclsh scripts/tolerance_table.tcl --root $(TOLERANCE) --out doc/tolerance.md \
+	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $$(nproc) cores"
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff
