@@ -18,7 +18,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - serious
      - Size the comparator for noise at fast_hot and 0.82 V common mode, and for decision time at slow_cold and 0.70 V.
      - noise bench at every corner and both common modes; model SNDR rows at fast_hot; crossing at ff 125 C 1.7 V
-     - partly done: noise bench at every corner and both common modes on the schematic; model SNDR and the crossing still open
+     - partly done: noise bench at every corner and both common modes, extracted, and at every crossing (doc/crossings.md); model SNDR still open
    * - R2
      - The range pin reached only the logic. With the n half carrying the complement during tracking, 257 n-half units sampled vref and the extended range was off by up to 129 LSB at Vd = 0.1877 V.
      - serious
@@ -30,7 +30,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - serious
      - The comparator is drawn and extracted too, after cdac.
      - comparator_offset and comparator_noise on the extracted comparator
-     - open: the comparator is not drawn yet
+     - done: the comparator is drawn, and comparator_offset and comparator_noise are judged on its extraction
    * - R4
      - Whole-converter runs on transistors could need 20 to 60 CPU minutes for the ripple deck.
      - serious
@@ -66,7 +66,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - moderate
      - A uniform 2.48 um pitch both ways, each bit of the mixed column in one run.
      - DRC and LVS of the drawn cdac; DAC bench on the extracted array
-     - open: cdac is not drawn yet
+     - done: DRC and LVS clean, every group within 0.04 LSB of its weight on the extracted array
    * - R10
      - At ff 125 C the wide LVT input branch, off, leaks into bottom plates that small vssa branches hold.
      - moderate
@@ -79,3 +79,91 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - Corrected.
      - function bench prints latency_ns
      - done: latency_ns of the function bench
+
+Review of the first converter
+-----------------------------
+
+The landed converter was reviewed in the same way: its netlists, benches, notes and a clean-clone CI run were read, sixteen unseen DC inputs were converted at typical, quiet conversions were run at two tolerances, and the plan for drawing the DAC and comparator was read. Two further cases came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - Five quiet conversions half an LSB above the 511/512 transition wandered by 1 to 2 LSB at ngspice's default reltol of 1e-3 and did not at 1e-4. The ripple misses were the simulator's tolerance on the floating top plates.
+     - serious
+     - Every whole-converter deck runs at a tolerance that a recorded test shows to be enough: one code for the quiet conversions, unchanged at the next tighter setting, at each corner.
+     - the tolerance test (make tolerance) per corner, in the design notes; ripple and dc rows at that tolerance
+     - STATUS_R12
+   * - R13
+     - The ripple bench started four whole-converter simulations beside signoff's own, so CI held 16 at about 1.5 GB each and peaked at 23.8 GB of 24.1 GB; with four more beside it the kernel killed several.
+     - serious
+     - No bench starts simulations side by side. ripple_normal and ripple_extended are plain decks of one range, a quiet conversion and eight rippled ones.
+     - ripple_normal and ripple_extended decks; CI's peak memory in the design notes
+     - done: two plain decks; CI peak memory in the design notes
+   * - R14
+     - CI must finish within 120 minutes on 2 cores, and the plan's runs needed about 560 CPU minutes at reltol 1e-4.
+     - serious
+     - Agreement runs inside the dc bench. A conversion must cost under 90 CPU s at slow_cold and under 1 GB at the tested tolerance. The package ringing is damped on the macro.
+     - cpu_s of every whole-converter run; CI's CPU minutes in the design notes
+     - STATUS_R14
+   * - R15
+     - The comparator kicks both top plates by about 10 mV when clkc rises, and about 1 mV returns differentially through the bottom-plate switches before the decision.
+     - moderate
+     - A smaller kick from the comparator itself.
+     - offset bench with the DAC's bottom-plate impedance; dc and ripple rows
+     - partly done: the cascode of R16 cut the kick at the decision from 0.93 to 0.73 mV (schematic, typical); neutralisation not tried, listed as open
+   * - R16
+     - At fast_hot the first-stage drains rise 0.34 V above vdda at the start of evaluation and forward-bias the reset PMOS drain junctions.
+     - moderate
+     - No internal node goes beyond a rail by more than 0.2 V at any corner.
+     - overshoot row of the comparator's own bench, at every corner and at ff 125 C 1.7 V
+     - done: 111 to 171 mV at every corner and at ff 125 C with vdda 1.7 V, schematic and extracted
+   * - R17
+     - The noise bench drove the comparator from ideal sources, unlike the converter, where each input is a top plate of 2.7 pF behind its switches.
+     - moderate
+     - The noise bench feeds the inputs through the DAC capacitance, as the offset bench does.
+     - noise bench
+     - done
+   * - R18
+     - At a 2.48 um pitch a unit's own metal3 reaches only 0.14 um past its cap, so runs of one unit have nowhere to drop to metal2 and no strip can pass the dummy ring.
+     - serious
+     - One-unit runs at the ends of the mixed column, strips out in metal2 beneath the ring, the ring on vsub, the pitch free to grow.
+     - DRC of cdac in both decks
+     - done: DRC clean in Magic and KLayout
+   * - R19
+     - Removing all of cdac's wire estimates once it is drawn would also remove the top-plate runs and bottom-plate routes outside the array, which nobody draws.
+     - moderate
+     - The estimates are split. The in-array part goes, the route part stays in the level above, and the DAC bench includes the same route loads.
+     - dac bench; agreement rows
+     - done: spice/cdac_routes.spice serves the top level and the dac bench
+   * - R20
+     - Once cdac and the comparator are drawn, a fault patched into their schematics alone moves no figure.
+     - serious
+     - The fault that moves a model figure is a slip in a drawn block's schematic and layout script alike, or in a block that stays schematic and feeds the model.
+     - [[fault]] entry on a model row
+     - open: the model is not built yet
+   * - R21
+     - LVS compares merged capacitance within 1 %, so one C8 unit on the C7 strip still matches, and a DAC filled in bit order passes every check of signoff.
+     - moderate
+     - The built array is tested for unit count per group, centroids and mirrored halves, with a case that must fail, and the layout fault names cdac_dnl or DRC.
+     - array placement test; cdac_dnl; the layout [[fault]]
+     - done: the placement test and the layout fault, which cdac_dnl catches at -1.0 LSB; signoff's LVS reports that misplaced unit as well
+   * - C1
+     - The offset row takes one figure a sample while the bench finds an offset at both ends of the common mode. With magnitudes, a comparator of 6 mV true sigma and similar offsets at both ends would read 3.6 mV and pass.
+     - serious
+     - offset_mv is the signed offset at whichever end has the larger magnitude.
+     - tests of the offset reduction: negative values, the larger at either end, a garbled log
+     - fixed: the reduction moved from the deck into scripts/offset_worst.tcl, with tests
+   * - C2
+     - If idle shared cycle 0 and range were taken on entry to it, a range change made together with start after idle would be ignored (Vd = 0.7 V would read 910 instead of 810).
+     - moderate
+     - While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range.
+     - RTL and gate-level testbench count starts from idle with a new range at the same edge and check every select of those conversions
+     - already handled by the logic; the testbench now counts such starts (12 in a run) and failed 390 checks on a copy of the logic that took range one edge early

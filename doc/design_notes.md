@@ -25,13 +25,66 @@ Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis t
 
 The dc deck at slow_cold took 721 s with five other runs beside it and 1349 s in the full run, so oversubscription probably inflates the full run's figures, but no run on an idle machine was made to show it. Either way, one conversion costs 80 to 150 CPU seconds: about 2,100 BSIM4 transistors, 1,300 of them in the logic, are evaluated at 2,000 to 3,000 time points, and two thirds of those time points are spent on the package inductors ringing after each clock edge. A full sign-off run took 26 minutes on 8 cores, and its simulations added up to about 340 CPU minutes, so on a 2-core machine it would not finish within the 120 minutes CI allows.
 
+## Drawn capacitor DAC
+
+scripts/cdac_layout.tcl draws the array in Magic (`make layout`). Each half is 32 columns of 32 units on a 2.48 um pitch. C9 takes columns 0 to 7 and 24 to 31, C8 8 to 11 and 20 to 23, C7 12, 13, 18 and 19, C6 14 and 17, C5 16, and column 15 holds, from the bottom, C0, C2, C4, C3, C1 and the terminating unit. C0, C2 and C4 leave downward in metal2 and C3, C1 and the terminating unit upward. The ring dummies tie to vsub, except the two in line with the mixed column, which carry the C0 and terminating-unit strips and are listed on those nets in the schematic. The array is 171.2 um by 94.3 um (16,154 um²). `signoff run signoff/cdac.toml` passes DRC in Magic and KLayout, LVS (2312 devices, 11 bottom-plate nets a half) and cdac_dnl in about 50 s.
+
+The dac bench measures every group's effective weight on the extracted array with the route loads of the level above (spice/cdac_routes.spice, also used by the top level), and computes DNL from those weights (scripts/dac_dnl.tcl). Without mismatch at typical one unit is 3.041 fF (2.645 fF of MIM and 0.396 fF of wiring), every group lies within 0.04 LSB of its ideal weight and the DNL is 0.118 LSB at code 399. Over five mismatch samples the DNL lies between -0.184 and 0.144 LSB at typical, -0.173 and 0.127 at slow_cold, and -0.195 and 0.172 at fast_hot (`signoff run signoff/cdac.toml`, extracted). The top-plate parasitic is 63.5 fF a half, the 8 fF top-plate route estimate included.
+
+**One top-plate spine made two bits heavy.** A single metal4 spine in the gap between the mixed column and C5 coupled about 0.08 fF a unit into those two strips, so C5 was 2.6 fF heavy (about 0.9 LSB) and C4 1.3 fF. A 0.4 um metal4 column now runs in every gap (33 a half), so every column of units sees the same pair. The top plate leaves one gap further out, because a run past the borrowed ring unit had loaded the terminating unit by 0.28 fF.
+
+**The old route estimate added up at the major carries.** The schematic estimate of 0.2 fF from each group's route into its own top plate gave 9 x 0.2 fF at code 512, about -0.5 LSB of systematic DNL, and the worst sample reached -0.68 LSB. The coupling was re-estimated from where the drawn exits are. C0, C2 and C4 to C9 leave at the bottom edge, away from the top-plate run, and get none. C1, C3 and the terminating unit leave at the top edge, 3.7 um from that run, and get 0.05 fF each. This is an estimate: when the top level is drawn, its bottom-plate routes must keep away from the top-plate runs, or the dac bench must be rerun on them.
+
+**Ring dummies failed Magic's DRC.** Their metal4 pads were exactly as wide as the MIM contact, which Magic reports as a metal4 overlap of the MiM cap contact (1056 errors). The pads are 0.7 um wide now.
+
+**LVS sees one misplaced unit.** The plan expected LVS to let one C8 unit on the C7 strip through its 1 % tolerance. signoff's LVS reports it directly (area 256 in the schematic, 255 in the layout). The layout fault still names cdac_dnl, which it moves to -1.008 LSB in every run, and the placement test (tests/cdac_placement.test) catches it too, along with an array filled in bit order. The test checks every group's centroid in x, and in y only for groups of 32 units or more, because the runs of the mixed column cannot be centred vertically.
+
+With the extracted cdac the function deck gave codes 740, 1023, 3, 1021, 0 and 368 at typical (errors 0, 0, 1, 0, 0 and 1 LSB), 656 ns latency and 53.2 uW, in 1136 CPU s (`signoff sim signoff/plumsar.toml function --corner typical`, before the simulator settings of the tolerance test).
+
 ## Comparator
 
 **Latch loading that depended on the held state.** The first SR latch was a NOR pair driven straight from the second-stage outputs lp and ln, and its input transistors load lp and ln with a Miller capacitance that depends on the state the latch holds. It was suspected while chasing a wrong decision, and was not the cause (the kickback entry above is), but we kept the fix because it removes a path for the previous decision to tilt the next one. Two equal inverters now buffer lp and ln into a NAND latch, and both inverters sit in the same state during every reset. The offset bench now searches the trip point after a low and after a high decision and prints the difference as hysteresis, which is below 0.02 mV in all 30 mismatch samples at typical. The hysteresis of the first latch was not measured.
 
 **Offset of the first pair.** With a 22 um² pair the offset sigma was 2.4 mV over 16 samples, and almost all of it came from the pair. A 45 um² pair (W 60 um, L 0.75 um) gives about 1.5 mV.
 
-**Drain overshoot at the start of evaluation.** Channel charge drawn into the large pair lifts dp and dn above vdda by up to 0.34 V at fast_hot, which slightly forward-biases the reset PMOS drain junctions. It is simulated in every run and left as it is.
+**Drain overshoot at the start of evaluation.** Channel charge drawn into the large pair lifted dp and dn above vdda by up to 0.35 V at fast_hot, which forward-biases the reset PMOS drain junctions. A cascode (nfet_01v8, W 10 um in two fingers, L 0.15 um, gate on vdda) now sits between each pair device and its drain node, so the channel charge lifts the cascode sources xp and xn, which start a threshold below vdda, instead. W 20 um gave less overshoot but a slower decision. The offset bench now prints overshoot_mv, the largest excursion of 17 internal nodes beyond either rail over every search run, and our own row comparator_overshoot holds it under 200 mV.
+
+**Stack nodes below vssa.** The overshoot check found the floating node inside each NAND stack of the latch 0.40 V below vssa at typical in the old design, and 0.27 V at slow_cold after the cascode. An NMOS gate capacitor (W 1 um, L 1 um, gate on vdda) on each stack node fixed the schematic. In the first layout 17 fF of routed wire coupled the node 0.37 V below vssa again, so the capacitor's terminals are now joined to the node locally in metal1.
+
+**Latch inverter inputs above vdda.** The fast fall of lp and ln at the start of reset pushed lpb and lnb 0.19 V above vdda through the inverters' gate-drain capacitance. Two more NMOS capacitors (W 1 um, L 1 um) on lpb and lnb hold them.
+
+| offset bench, 0.70 V decision | decision | overshoot (node) | kick at the decision | common-mode kick | power |
+|---|---|---|---|---|---|
+| schematic before the cascode, typical | 2.56 ns | 400 mV (stack node) | 0.93 mV | 19.1 mV | 16.1 uW |
+| schematic, typical | 2.37 ns | 137 mV (qb) | 0.73 mV | 14.2 mV | 16.3 uW |
+| extracted, typical | 3.77 ns | 135 mV (qb) | 0.62 mV | 17.6 mV | 25.3 uW |
+| extracted, slow_cold | 4.24 ns | 144 mV (qb) | 0.59 mV | 13.2 mV | 18.5 uW |
+| extracted, fast_hot | 3.91 ns | 121 mV (dn) | 0.64 mV | 24.5 mV | 39.2 uW |
+| extracted, ff 125 C, vdda 1.7 V (vddd of the flop at 1.9 V) | 4.00 ns | 111 mV (qb) | 0.61 mV | 22.8 mV | 28.2 uW |
+
+Each line is one `signoff sim signoff/plumsar.toml offset` run without mismatch. kick_mv is the shift of the trip point at 0.82 V when the top plates sit behind the real unequal bottom-plate impedances (155 ohm for the vref branches, 111 ohm for the vssa branches) rather than equal ones, so it is the kick as the decision sees it. The first line comes from the old netlist pushed through the new bench, whose saturation check fails on it, so those runs were void and their figures serve only as a comparison.
+
+**Kickback is only a third smaller.** All of the gain came from the cascode. The rest is channel formation as the tail turns on, which a cascode cannot remove. Neutralisation capacitors were not tried.
+
+**The first comparator layout was slow.** Its metal4 columns sat at the far right, giving 610 fF of wiring and an integration time of 3.7 to 5.1 ns. Columns near their pins and rows side by side brought the wiring to 330 fF. The extracted cell then decided in 4.80 ns at slow_cold against the 5 ns budget, so the latch and its input inverters were made twice as wide (M30 and M32 0.5 to 1 um, M17, M21, M19, M20, M23 and M24 1 to 2 um), which gives 4.24 ns.
+
+**Systematic offset from the layout.** Rows side by side left the dp/dn, lp/ln and lpb/lnb wiring about 1 fF unequal and gave 3.1 mV of offset without mismatch. The layout is now mirror-symmetric about one axis, and the offset without mismatch is -0.34 mV at typical, -0.27 mV at slow_cold and -0.41 mV at fast_hot.
+
+**A Tcl proc hid a Magic command.** A proc named `snap` in the layout script replaced Magic's own command and broke the kit's device generators with "wrong # args". It is called grid_snap.
+
+**Metal3 minimum area.** The tracks of nets with a single pin were too short for metal3's minimum area, so every track has a minimum length.
+
+The comparator is drawn by scripts/comparator_layout.tcl with the kit's Magic device generators, every device as single-finger units. The input pair is in ABBA groups, half on each side of the tail, with a dummy at each end on vsub. The second stage and latch mirror each other across one axis. Each row has its own guard ring, and only vsub taps the substrate. The cell is 58.5 um by 37.4 um (2201 um²) with 330 fF of wiring, and `signoff run signoff/comparator.toml` passes DRC in both decks, LVS and comparator_noise. The schematic still gives the pair as nf=10 while the layout draws 12 units of 5 um a side; LVS compares the total width of 60 um, so they match.
+
+| comparator_noise, estimate from .noise | schematic | extracted |
+|---|---|---|
+| typical | 0.132 mV | 0.111 mV |
+| slow_cold | 0.110 mV | 0.090 mV |
+| fast_hot | 0.168 mV | 0.142 mV |
+
+The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples at typical (`signoff sim signoff/plumsar.toml offset --corner typical --samples 30`), with overshoot between 120 and 139 mV in those samples. With the extracted comparator the function deck gave codes 739, 1023, 1, 1022, 0 and 366 at typical, each within 1 LSB of ideal, with 656.13 ns latency and 61.6 uW, in 1237 CPU s (before the simulator settings of the tolerance test, schematic cdac).
+
+**Control-code names in ngspice.** `max` in the benches' control code is taken by a user function of two arguments, so the benches use vecmax.
 
 **Noise bench hold search.** A secant search for the drain hold voltage diverged, because the held node has a very high impedance. Bisection by count (32 steps through 1 Mohm) converges at every corner.
 
@@ -69,7 +122,7 @@ The dc deck at slow_cold took 721 s with five other runs beside it and 1349 s in
 
 ## Noise bench
 
-The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it reads 0.153 mV at 0.70 V and 0.156 mV at 0.82 V (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic).
+The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it read 0.153 mV at 0.70 V and 0.156 mV at 0.82 V on the first comparator (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic). The inputs now come through 2.7 pF of MIM and 200 ohm, as in the offset bench and as the top plates see them in the converter, and the figure is referred to the bottom-plate source, so it includes the top-plate attenuation. The saturation check reads the pair's own drains (xp, xn) behind the cascode.
 
 The checks of the design review were run on the comparator before its output latch was rebuilt (the first stage is unchanged):
 
