@@ -2,6 +2,8 @@
 # Reduces the offset bench to one signed figure a run: the offset at the end
 # of the common mode where its magnitude is larger.
 
+source [file join [file dirname [file normalize [info script]]] read_codes.tcl]
+
 namespace eval offset_worst {
     variable names {offset_cm070_mv offset_cm082_mv}
 }
@@ -36,16 +38,6 @@ proc offset_worst::worst {low high} {
     return $low
 }
 
-proc offset_worst::read_log {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc offset_worst::main {argv} {
     global env
     if {[llength $argv] == 2 && [lindex $argv 0] eq "--log"} {
@@ -55,7 +47,7 @@ proc offset_worst::main {argv} {
     } else {
         error "usage: offset_worst.tcl \[--log run.log\] (or SIGNOFF_DIR set)"
     }
-    lassign [parse [read_log $path]] low high
+    lassign [parse [read_codes::read_text $path]] low high
     puts "offset_mv = [worst $low $high]"
 }
 

@@ -15,14 +15,20 @@ proc read_codes::column_name {word} {
     return $word
 }
 
-# Table with a header line of vector names and one row a time point
-proc read_codes::read_table {path} {
+# Whole text of a file the benches wrote
+proc read_codes::read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
+    set text [read $channel]
     close $channel
+    return $text
+}
+
+# Table with a header line of vector names and one row a time point
+proc read_codes::read_table {path} {
+    set lines [split [string trim [read_text $path]] "\n"]
     if {[llength $lines] < 2} {
         error "$path has no data rows"
     }
@@ -210,12 +216,7 @@ proc read_codes::figures {mode records} {
 
 # CPU seconds from ngspice's rusage line in the run log
 proc read_codes::cpu_seconds {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
         error "$path has no analysis time"
     }

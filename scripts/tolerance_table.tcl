@@ -8,19 +8,9 @@ namespace eval tolerance {
     variable vref 0.9
 }
 
-proc tolerance::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Effort figures from the rusage lines of one run log
 proc tolerance::effort {path} {
-    set text [read_file $path]
+    set text [read_codes::read_text $path]
     set figures [dict create]
     foreach {key pattern} {
         points {Transient timepoints = (\d+)}
@@ -42,7 +32,7 @@ proc tolerance::effort {path} {
 proc tolerance::deck_settings {path} {
     set options [dict create]
     set vddd ""
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [read_codes::read_text $path] "\n"] {
         set line [string trim $line]
         if {[regexp -nocase {^\.?options?\s+(.*)$} $line -> words]} {
             foreach word $words {
