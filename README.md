@@ -4,14 +4,16 @@ plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for 
 
 ```
  vinp --[bitswitch x11]-- bottom plates --+ cdac p half -- topp --+--[topswitch]-- vref
-                                          |                       +-- comparator -- comp --+
- vinn --[bitswitch x11]-- bottom plates --+ cdac n half -- topn --+        ^ clkc          |
-        ^ s, up, un (11 groups each)                                       |               v
+                                          |      (drawn)          +-- comparator -- comp --+
+ vinn --[bitswitch x11]-- bottom plates --+ cdac n half -- topn --+     (drawn)            |
+        ^ s, up, un (11 groups each)                                       ^ clkc          v
         +------------------------------------------- phases <-- trkt, cmp_en -- sar_logic --> data[9:0], done
                                                                   clk, rst_n, start, range -->^
 ```
 
-A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s.
+A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s. While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range with it, so range may change together with start.
+
+The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter every converter bench as their extracted netlists. The other leaves are xschem schematics, and the levels above are SPICE with estimated wire loads.
 
 ## Results
 
@@ -38,11 +40,16 @@ Other figures: the latency from the sampling instant to done is 656.1 ns (10.5 c
 | command | what it does |
 |---|---|
 | `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
-| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run signoff/plumsar.toml` |
+| `make layout` | draws cdac and the comparator in Magic into build/layout |
+| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
+| `make blocks` | the switch and clock benches at the three corners |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |
+| `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
+| `make pictures` | the layout pictures in doc/ |
 
 `signoff` is the project's sign-off command and is needed for `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of signoff/pending are open it ends with SIGNOFF OPEN.
 
-The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd), xschem, ngspice, Yosys with read_slang, Icarus Verilog, GNU make and tclsh 8.6 with tcllib. `.ci/run` installs the Debian packages among them and checks for the rest.
+The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd), xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, GNU make and tclsh 8.6 with tcllib, and KLayout's Python module for the layout pictures. `.ci/run` installs the Debian packages among them and checks for the rest.
 
 ## Pins
 
@@ -55,7 +62,7 @@ The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr 
 | clk | input | 16 MHz, duty cycle 45 % to 55 % |
 | rst_n | input | asynchronous reset, active low |
 | start | input | conversion request, taken at a rising clk edge |
-| range | input | 0 normal (±0.9 V), 1 extended (±1.2 V); taken at cycle 0 |
+| range | input | 0 normal (±0.9 V), 1 extended (±1.2 V); taken with start, at the edge that begins cycle 0 |
 | data[9:0] | output | result in offset binary, valid from done until the next done |
 | done | output | high for one clk cycle per result |
 
@@ -66,10 +73,10 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells: cdac, bitswitch, topswitch, comparator, phases |
-| spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates |
+| spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog |
-| benches/ | ngspice benches: function, dc, ripple, offset, noise, block benches and the demo |
-| scripts/ | Yosys synthesis, the netlist converter, the code reader and the ripple runner (Tcl) |
-| tests/ | tcltest files, the RTL testbench and test inputs (tests/cases) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design notes |
+| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test and the demo, with the block rows and the crossing corners |
+| scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
+| tests/ | tcltest files, the RTL testbench, test inputs (tests/cases) and planted faults (tests/faults) |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | design review, design notes, crossings and tolerance tables, layout pictures |
