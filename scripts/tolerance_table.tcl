@@ -80,14 +80,22 @@ proc tolerance::run {folder} {
     return $result
 }
 
-# A corner passes when the quiet run gives one code and the tighter run the same codes
+# A corner passes when the quiet run gives one code and the tighter run the same codes.
+# A shorter tighter run is held to the quiet run's first conversions, and says so.
 proc tolerance::verdict {quiet tight} {
     set codes [dict get $quiet codes]
+    set tighter [dict get $tight codes]
     if {[llength [lsort -unique $codes]] != 1} {
         return "fails, the codes differ"
     }
-    if {$codes ne [dict get $tight codes]} {
+    if {[llength $tighter] > [llength $codes]} {
+        return "fails, the tighter run has more conversions"
+    }
+    if {[lrange $codes 0 [llength $tighter]-1] ne $tighter} {
         return "fails, the tighter setting changes the codes"
+    }
+    if {[llength $tighter] < [llength $codes]} {
+        return "passes on the first [llength $tighter] of [llength $codes] conversions"
     }
     return "passes"
 }
@@ -117,7 +125,7 @@ proc tolerance::table {root label} {
                 [dict get $result memory_mb]]
         }
         set verdict [verdict [dict get $runs quiet] [dict get $runs quiet_tight]]
-        if {$verdict ne "passes"} {
+        if {![string match passes* $verdict]} {
             set failed 1
         }
         lappend verdicts "- $corner: $verdict"

@@ -100,6 +100,24 @@ test wander-tight {codes that differ only at the tighter setting fail} -body {
     tolerance::verdict $quiet $tight
 } -result {fails, the tighter setting changes the codes}
 
+test shorter-tight {a shorter tighter run is held to the first conversions} -body {
+    set quiet [dict create codes {512 512 512 512 512}]
+    set tight [dict create codes {512 512}]
+    tolerance::verdict $quiet $tight
+} -result {passes on the first 2 of 5 conversions}
+
+test shorter-moved {a shorter tighter run with another code fails} -body {
+    set quiet [dict create codes {512 512 512 512 512}]
+    set tight [dict create codes {512 511}]
+    tolerance::verdict $quiet $tight
+} -result {fails, the tighter setting changes the codes}
+
+test longer-tight {a tighter run with more conversions fails} -body {
+    set quiet [dict create codes {512 512}]
+    set tight [dict create codes {512 512 512}]
+    tolerance::verdict $quiet $tight
+} -result {fails, the tighter run has more conversions}
+
 test moved {one code at each setting but not the same one fails} -body {
     set root [write_test moved {511 511 511 511 511} {512 512 512 512 512}]
     lindex [tolerance::table $root "test"] 1
