@@ -81,21 +81,19 @@ proc tolerance::run {folder} {
 }
 
 # A corner passes when the quiet run gives one code and the tighter run the same codes.
-# A shorter tighter run is held to the quiet run's first conversions, and says so.
+# Runs of unequal length are held to the conversions they share, and say so.
 proc tolerance::verdict {quiet tight} {
     set codes [dict get $quiet codes]
     set tighter [dict get $tight codes]
     if {[llength [lsort -unique $codes]] != 1} {
         return "fails, the codes differ"
     }
-    if {[llength $tighter] > [llength $codes]} {
-        return "fails, the tighter run has more conversions"
-    }
-    if {[lrange $codes 0 [llength $tighter]-1] ne $tighter} {
+    set shared [expr {min([llength $codes], [llength $tighter])}]
+    if {[lrange $codes 0 $shared-1] ne [lrange $tighter 0 $shared-1]} {
         return "fails, the tighter setting changes the codes"
     }
-    if {[llength $tighter] < [llength $codes]} {
-        return "passes on the first [llength $tighter] of [llength $codes] conversions"
+    if {$shared < max([llength $codes], [llength $tighter])} {
+        return "passes on the $shared conversions both runs made"
     }
     return "passes"
 }

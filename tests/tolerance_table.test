@@ -100,11 +100,17 @@ test wander-tight {codes that differ only at the tighter setting fail} -body {
     tolerance::verdict $quiet $tight
 } -result {fails, the tighter setting changes the codes}
 
-test shorter-tight {a shorter tighter run is held to the first conversions} -body {
+test shorter-tight {a shorter tighter run is held to the conversions both made} -body {
     set quiet [dict create codes {512 512 512 512 512}]
     set tight [dict create codes {512 512}]
     tolerance::verdict $quiet $tight
-} -result {passes on the first 2 of 5 conversions}
+} -result {passes on the 2 conversions both runs made}
+
+test shorter-quiet {a shorter quiet run is held the same way} -body {
+    set quiet [dict create codes {512 512}]
+    set tight [dict create codes {512 512 512 512 512}]
+    tolerance::verdict $quiet $tight
+} -result {passes on the 2 conversions both runs made}
 
 test shorter-moved {a shorter tighter run with another code fails} -body {
     set quiet [dict create codes {512 512 512 512 512}]
@@ -112,11 +118,11 @@ test shorter-moved {a shorter tighter run with another code fails} -body {
     tolerance::verdict $quiet $tight
 } -result {fails, the tighter setting changes the codes}
 
-test longer-tight {a tighter run with more conversions fails} -body {
-    set quiet [dict create codes {512 512}]
-    set tight [dict create codes {512 512 512}]
+test shorter-quiet-moved {a shorter quiet run against another code fails} -body {
+    set quiet [dict create codes {511 511}]
+    set tight [dict create codes {511 512 512}]
     tolerance::verdict $quiet $tight
-} -result {fails, the tighter run has more conversions}
+} -result {fails, the tighter setting changes the codes}
 
 test moved {one code at each setting but not the same one fails} -body {
     set root [write_test moved {511 511 511 511 511} {512 512 512 512 512}]
