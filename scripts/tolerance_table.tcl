@@ -37,22 +37,33 @@ proc tolerance::effort {path} {
     return $figures
 }
 
-# Simulator options of one run as its deck leaves them (a later option line wins),
-# and its digital supply
+# Simulator options of one run as ngspice applies them, and its digital supply. The
+# netlist's .options come first and a control section's option lines replace them,
+# wherever they stand in the deck.
 proc tolerance::deck_settings {path} {
-    set options [dict create]
+    set netlist {}
+    set control {}
+    set inside 0
     set vddd ""
     foreach line [split [read_file $path] "\n"] {
         set line [string trim $line]
-        if {[regexp -nocase {^\.?options?\s+(.*)$} $line -> words]} {
-            foreach word $words {
-                set pair [split $word =]
-                if {[string tolower [lindex $pair 0]] ne "seed"} {
-                    dict set options [string tolower [lindex $pair 0]] $word
-                }
-            }
+        if {[string match -nocase .control* $line]} {
+            set inside 1
+        } elseif {[string match -nocase .endc* $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^options?\s+(.*)$} $line -> words]} {
+            lappend control {*}$words
+        } elseif {!$inside && [regexp -nocase {^\.options?\s+(.*)$} $line -> words]} {
+            lappend netlist {*}$words
         }
         regexp {^\.param\s+vddd\s*=\s*([0-9.]+)} $line -> vddd
+    }
+    set options [dict create]
+    foreach word [concat $netlist $control] {
+        set key [string tolower [lindex [split $word =] 0]]
+        if {$key ne "seed"} {
+            dict set options $key $word
+        }
     }
     if {[dict size $options] == 0} {
         error "$path sets no simulator options"
@@ -112,8 +123,13 @@ proc tolerance::table {root label} {
     set failed 0
     foreach corner $corners {
         set runs [dict create]
+        set missing {}
         foreach bench $benches {
-            set result [run [file join $root $bench spec $bench $corner]]
+            if {[catch {run [file join $root $bench spec $bench $corner]} result]} {
+                lappend missing $bench
+                lappend lines "| $corner | $bench | no result: $result |||||||"
+                continue
+            }
             dict set runs $bench $result
             set count [llength [dict get $result codes]]
             lappend lines [format "| %s | %s | %s | %s | %d | %d | %d | %.0f | %.0f | %.0f |" \
@@ -122,7 +138,11 @@ proc tolerance::table {root label} {
                 [dict get $result cpu_s] [expr {[dict get $result cpu_s] / $count}] \
                 [dict get $result memory_mb]]
         }
-        set verdict [verdict [dict get $runs quiet] [dict get $runs quiet_tight]]
+        if {$missing ne {}} {
+            set verdict "fails, no result from [join $missing { and }]"
+        } else {
+            set verdict [verdict [dict get $runs quiet] [dict get $runs quiet_tight]]
+        }
         if {![string match passes* $verdict]} {
             set failed 1
         }

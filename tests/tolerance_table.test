@@ -141,19 +141,38 @@ test one-corner {a failure at one corner fails the table} -body {
     list [lindex $result 1] [regexp -line {^- fast_hot: fails} [lindex $result 0]]
 } -result {1 1}
 
-test missing-run {a corner that was not run fails} -body {
+test missing-run {a corner that was not run fails the table and names the run} -body {
     set root [write_test missing {512 512 512 512 512} {512 512 512 512 512}]
     file delete -force [file join $root quiet_tight spec quiet_tight slow_cold]
-    tolerance::table $root "test"
-} -returnCodes error -match glob -result {cannot read *slow_cold*}
+    set result [tolerance::table $root "test"]
+    list [lindex $result 1] [regexp -line {^- slow_cold: fails, no result from quiet_tight$} [lindex $result 0]] \
+        [regexp -line {^\| slow_cold \| quiet_tight \| no result: cannot read } [lindex $result 0]]
+} -result {1 1 1}
 
-test garbled-log {a log without the effort lines fails} -body {
+test garbled-log {a log without the effort lines fails its corner} -body {
     set root [write_test garbled {512 512 512 512 512} {512 512 512 512 512}]
     set channel [open [file join $root quiet spec quiet typical run.log] w]
     puts $channel "Total analysis time (seconds) = 412.5"
     close $channel
-    tolerance::table $root "test"
+    set result [tolerance::table $root "test"]
+    list [lindex $result 1] [regexp -line {^\| typical \| quiet \| no result: .*no line matching.*timepoints} [lindex $result 0]]
+} -result {1 1}
+
+test garbled-run {a log without the effort lines fails when read alone} -body {
+    set root [write_test garbled2 {512 512 512 512 512} {512 512 512 512 512}]
+    set channel [open [file join $root quiet spec quiet typical run.log] w]
+    puts $channel "Total analysis time (seconds) = 412.5"
+    close $channel
+    tolerance::run [file join $root quiet spec quiet typical]
 } -returnCodes error -match glob -result {*no line matching*timepoints*}
+
+test control-first {a control section ahead of the netlist's options still wins} -body {
+    set path [file join [temporaryDirectory] first.sp]
+    set channel [open $path w]
+    puts $channel "* first\n.control\noption reltol=1e-5\n.endc\n.param vddd=1.9\n.options reltol=1e-4 trtol=25"
+    close $channel
+    tolerance::deck_settings $path
+} -result {{reltol=1e-5 trtol=25} 1.9}
 
 test no-options {a deck without options fails} -body {
     set path [file join [temporaryDirectory] bare.sp]
