@@ -8,22 +8,29 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **Comparator kickback turned differential through the vref branch.** At slow_cold the input of 0.8873 V read 1020 (ideal 1016), and codes near both ends of the normal range spread outwards by 4 LSB, like a gain error. The waveforms of one conversion showed the cause. When clkc rises, the comparator pulls both top plates down together by about 10 mV, and that charge has to come back through the bottom-plate switches. The p half, mostly on vref, sat behind a vref branch with a 1.1 ns time constant, while the n half sat behind a 0.3 ns vssa branch. The p bottom plates dipped 9 mV and the n plates 3 mV, so a +1.9 mV input read -1.2 mV at the decision. The vref branch and its drivers are now three times wider (0.42 ns at slow_cold), and the same conversion reads 1016 with about 1 mV of kick left. A smaller kick from the comparator itself is the next step.
 
-**Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical before the vref branch was widened, and 512, 512, 513, 511 and 511 after. Most of the spread of the ripple bench is therefore there without vddd ripple, and it is the size of the decision errors of 1 to 2 mV seen in the waveforms. At fast_hot the ripple rows still miss (4 and -3 LSB). A run of the same part with reltol at 1e-4, to tell numerical from circuit error, was started and did not finish.
+**Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical before the vref branch was widened, and 512, 512, 513, 511 and 511 after. The cause was the simulator, not the circuit: at reltol 1e-4 five quiet conversions of the same input gave 512 five times at typical and at fast_hot, where 1e-3 had let the floating top plates settle anywhere within about 0.8 mV.
 
-**The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. The remaining cost is real supply ringing, so the benches keep the package as specified.
+**The truncation tolerance decides a half-LSB input too.** With reltol 1e-4 and trtol 70, which keeps the time step of the default reltol 1e-3 and trtol 7, a quiet conversion half an LSB above the 511/512 transition read 509 once the package inductors were shorted. With trtol 25 it reads 512 both ways. chgtol 1e-13 read 517, and abstol 1e-9 with vntol 1e-5 read 513 with the package shorted, so both were dropped. Every whole-converter deck now takes `reltol=1e-4 trtol=25 method=gear klu bypass=1` from benches/plumsar_bench.spice.
+
+**Trap rang on the package inductors.** Over the first 375 ns with reltol 1e-4, trapezoidal integration took 8,207 time points, about three quarters of them in the quiet middle of the clock phases, where it rang from point to point on the 1 nH package. Gear took 2,835 over the same span.
+
+**The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. At the tested setting a further 500 pF with 2 ohm on both supplies, 0.5 ohm of series resistance, capacitance from the substrate to the supplies, 1 ohm substrate taps and cross-domain capacitors each left the count within 10 % or raised it. Shorting all four package inductors saves 61 % of the points, the supply pair alone 27 % and the ground pair alone 9 %, so the cost is not ringing that damping can remove. It may be the truncation test on the inductor flux, whose tolerance is relative to a supply current of about 100 uA, but that is not shown. The benches keep the package as specified.
 
 ## Run times
 
-Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plumsar architecture (Corners and verification) allows 12 CPU minutes a run at slow_cold, and that is not met yet.
+Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold, at the tested tolerance, and neither is met.
 
-| bench | corner | CPU seconds | run |
-|---|---|---|---|
-| dc, 8 conversions | slow_cold | 1349 | full sign-off run (`.ci/run` on a clean clone), up to 31 ngspice processes on 8 cores |
-| ripple, each of four parts of 5 conversions | slow_cold | 1091 to 1116 | same run |
-| function, 6 conversions | typical | 922 | same run |
-| dc, 8 conversions | slow_cold | 721 | `signoff sim` with 5 other ngspice runs beside it, before the vref branch was widened |
+| run | setting | time points | iterations | CPU s a conversion | memory |
+|---|---|---|---|---|---|
+| five quiet conversions at typical, schematic, as reported by the review of the first converter | reltol 1e-4, trap | 65,393 | 219,888 | 398 | |
+| five quiet conversions at typical, schematic (make tolerance) | reltol 1e-4, trtol 25, gear | 36,691 | 137,419 | 385 | 1.47 GB |
+| five quiet conversions at slow_cold, schematic (make tolerance) | reltol 1e-4, trtol 25, gear | 36,769 | 141,628 | 464 | 1.47 GB |
 
-The dc deck at slow_cold took 721 s with five other runs beside it and 1349 s in the full run, so oversubscription probably inflates the full run's figures, but no run on an idle machine was made to show it. Either way, one conversion costs 80 to 150 CPU seconds: about 2,100 BSIM4 transistors, 1,300 of them in the logic, are evaluated at 2,000 to 3,000 time points, and two thirds of those time points are spent on the package inductors ringing after each clock edge. A full sign-off run took 26 minutes on 8 cores, and its simulations added up to about 340 CPU minutes, so on a 2-core machine it would not finish within the 120 minutes CI allows.
+These runs shared the machine with 6 to 22 other simulations, so the time points and iterations compare better than the CPU seconds. In one conversion at typical 48 % of the points fall in the 8 ns after the rising clk edge and 39 % after the falling edge, 66 % in the trials and 15 % in tracking, and device evaluation takes about 70 % of the CPU time. Bypass stays on (without it the first 375 ns took 176 s instead of 154 s).
+
+Memory is the kit's, not the deck's: every MOSFET instance carries its own copy of the binned model cards, about 0.8 MB each. In a test deck 200 nfet instances took 158 MB, where a copy of the subcircuit holding only the one bin those sizes use took 9 MB. signoff supplies the models, so no deck can change this.
+
+RUN_TIME_CI
 
 ## Drawn capacitor DAC
 
