@@ -17,23 +17,11 @@ The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter
 
 ## Results
 
-Every figure below comes from schematic simulation of the whole converter or of a block on the kit's transistors, at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). Nothing is drawn or extracted yet. The specification's rows that are not met, and the parts not built yet, are listed in signoff/pending, which CI prints.
+Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". The specification's rows that are not met, and the parts not built yet, are listed in signoff/pending, which CI prints.
 
-The table gives the figures of one full sign-off run (`make test` on a clean clone, 8 cores) unless a line names another run. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of one full sign-off run (`.ci/run` on a clean clone, 8 cores, RESULTS_RUN) unless a line names another run. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
-| row of the specification | limit | result | status |
-|---|---|---|---|
-| function_typical: whole converter, 6 conversions in both ranges | ±4 LSB | 0, 0, 0, 0, 0 and -1 LSB at typical | met |
-| power at 1 MS/s, logic and reference included | 500 uW | 52.8 uW at typical: vdda 34.3 uW, vddd 15.2 uW, vref 3.3 uW | met |
-| dc_normal: four DC inputs | ±4 LSB | -1 to +2 LSB over typical, slow_cold and fast_hot | met |
-| dc_extended: four DC inputs | ±4 LSB | -3 to +1 LSB, worst at fast_hot | met |
-| ripple_normal: 50 mVpp at 4.7 MHz on vddd | ±2 LSB | -1 to +2 at typical, 0 to +1 at slow_cold, -1 to +4 at fast_hot | missed at fast_hot |
-| ripple_extended | ±2 LSB | -1 to +2 at typical, -1 to +2 at slow_cold, -3 to 0 at fast_hot | missed at fast_hot |
-| comparator_offset, sigma | 4 mV | 1.48 mV at typical over 30 samples | met on the schematic, not yet extracted |
-| comparator_noise, estimate from .noise | 0.5 mV rms | 0.156 mV at fast_hot and 0.82 V common mode, the worst of 6 | met on the schematic, not yet extracted |
-| DNL, SNDR, model agreement, logic bench, logic flow | | not built | open |
-
-Other figures: the latency from the sampling instant to done is 656.1 ns (10.5 cycles, function run), the comparator decides 1 mV in 2.56 ns at typical (offset bench) and takes 16 uW at 10 decisions per microsecond, and the comparator's hysteresis between a previous low and high decision is below 0.02 mV. The codes of a ripple part wander by 1 to 2 LSB from conversion to conversion even with the ripple switched off (typical, see the design notes), so much of what the ripple rows measure is that wander rather than the supply.
+RESULTS_TABLE
 
 ## Use
 
