@@ -126,8 +126,9 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
 
-# Twelve runs side by side, so the ten whole-converter runs start together rather
-# than the ripple decks queueing behind the offset samples. They hold about 15 GB.
+# Twelve runs side by side, so the ripple decks start once the offset samples are
+# done instead of also waiting for the function and dc runs. The ten whole-converter
+# runs hold about 15 GB.
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml

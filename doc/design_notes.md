@@ -127,6 +127,10 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Standard cells missing from a command bench.** The netlist that signoff hands a command bench holds only the listed leaf cells, so the first ripple parts stopped at the first decap cell. The wrapper deck includes the kit's sky130_fd_sc_hd SPICE library as well.
 
+**Crossings ran every mismatch sample.** `signoff sim` runs a row's mismatch samples by default, so the first crossings run started the 30 offset samples at each crossing. scripts/crossings.tcl passes `--samples 0`.
+
+**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well, which by our estimate would end the sign-off past 100 minutes. The Makefile runs signoff/plumsar.toml with `-j 12`. The first twelve runs are then function, dc and eight offset samples, and all six ripple runs start as soon as the offset samples are done (24 minutes into the check run named under Run times, which shared the machine with other simulations for its first half hour). Ten whole-converter runs hold about 15 GB.
+
 ## Noise bench
 
 The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it read 0.153 mV at 0.70 V and 0.156 mV at 0.82 V on the first comparator (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic). The inputs now come through 2.7 pF of MIM and 200 ohm, as in the offset bench and as the top plates see them in the converter, and the figure is referred to the bottom-plate source, so it includes the top-plate attenuation. The saturation check reads the pair's own drains (xp, xn) behind the cascode.
