@@ -126,13 +126,13 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
 
-# Twelve runs side by side, so the ripple decks start once the offset samples are
-# done instead of also waiting for the function and dc runs. The ten whole-converter
-# runs hold about 15 GB.
+# Every run of the spec starts at once, so the ripple decks do not queue behind the
+# 30 offset samples and the longest runs share the cores from the start. The ten
+# whole-converter runs hold about 15 GB.
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
-	signoff run signoff/plumsar.toml -j 12
+	signoff run signoff/plumsar.toml -j 48
 
 clean:
 	rm -rf $(BUILD)

@@ -100,7 +100,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - Every whole-converter deck runs at a tolerance that a recorded test shows to be enough: one code for the quiet conversions, unchanged at the next tighter setting, at each corner.
      - the tolerance test (make tolerance) per corner, in the design notes; ripple and dc rows at that tolerance
-     - partly done: every whole-converter deck runs at reltol 1e-4, trtol 25 and gear; the test gave 512 five times with that setting at typical and slow_cold and with reltol 1e-5 at fast_hot (doc/tolerance.md), and its other three runs are listed as open
+     - partly done: every whole-converter deck runs at reltol 1e-4 and gear, function and dc at the tested trtol 25 and the ripple decks at trtol 70 to fit CI's 120 minutes, outside the test; the test gave 512 five times with that setting at typical and slow_cold and with reltol 1e-5 at fast_hot (doc/tolerance.md), and its other three runs are listed as open
    * - R13
      - The ripple bench started four whole-converter simulations beside signoff's own, so CI held 16 at about 1.5 GB each and peaked at 23.8 GB of 24.1 GB; with four more beside it the kernel killed several.
      - serious

@@ -21,7 +21,22 @@ Figures come from transistor-level simulation at the corners typical (tt, 1.8 V,
 
 The table gives the figures of one full sign-off run (`.ci/run` on a clean clone, 8 cores, RESULTS_RUN) unless a line names another run. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+| row of the specification | limit | result | status |
+|---|---|---|---|
+| function_typical: whole converter, 6 conversions in both ranges | ±4 LSB | errors 0, 0, 0, +1, 0 and 0 LSB at typical | met |
+| power at 1 MS/s, logic and reference included | 500 uW | 62.1 uW at typical: vdda 43.2 uW, vddd 15.1 uW, vref 3.7 uW | met |
+| dc_normal: four DC inputs | ±4 LSB | -1 to 0 LSB at typical and fast_hot, -1 to +1 at slow_cold | met |
+| dc_extended: four DC inputs | ±4 LSB | -1 to 0 LSB at every corner | met |
+| ripple_normal: 50 mVpp at 4.7 MHz on vddd, 8 conversions | ±2 LSB | RIPPLE_NORMAL | RIPPLE_NORMAL_STATUS |
+| ripple_extended | ±2 LSB | RIPPLE_EXTENDED | RIPPLE_EXTENDED_STATUS |
+| comparator_offset, sigma, extracted | 4 mV | 1.19 mV at typical over 30 samples | met |
+| comparator_noise, extracted, estimate from .noise | 0.5 mV rms | 0.142 mV at fast_hot, 0.111 mV at typical, 0.090 mV at slow_cold (worst of the two common modes) | met |
+| cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |
+| DNL and SNDR on the model, model agreement, logic bench, logic flow | | not built | open |
+
+Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.2 ns apart and settle with time constants under 3 ns, the top plates settle in the tracking time, and clkc falls 2 to 4 ns after the capturing clk edge. doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
+
+Other figures: the latency from the sampling instant to done is 656.2 ns (10.5 cycles, function run). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical (offset bench of the same run). The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png).
 
 ## Use
 

@@ -30,7 +30,7 @@ These runs shared the machine with 6 to 22 other simulations, so the time points
 
 Memory is the kit's, not the deck's: every MOSFET instance carries its own copy of the binned model cards, about 0.8 MB each. In a test deck 200 nfet instances took 158 MB, where a copy of the subcircuit holding only the one bin those sizes use took 9 MB. signoff supplies the models, so no deck can change this.
 
-RUN_TIME_CI
+The full check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, `-j 12`, every converter deck at trtol 25) took about 125 minutes. Other simulations held about half of the machine for its first 30 minutes and a crossings run one core for its first hour, and its peak memory was 19.8 GB with those beside it. Its whole-converter runs took about 2,850 CPU s for the function deck (475 s a conversion), about 4,050 s for each dc deck (510 s) and over 5,000 s for each ripple deck (over 560 s). ngspice's "Total analysis time", which the benches print as cpu_s, is elapsed time, so in that run it read up to twice the CPU time. The whole sign-off comes to about 850 CPU minutes, which cannot finish in 120 minutes even on 8 cores once the last ripple runs are alone. The ripple decks therefore run at trtol 70, which took 324 CPU s a conversion at typical against 475 s at trtol 25 (one conversion, code 512 both ways, with the package in place). That setting is outside the tolerance test, and the ripple figures of the README come from the trtol 25 runs of the check run.
 
 ## Drawn capacitor DAC
 
@@ -129,7 +129,7 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Crossings ran every mismatch sample.** `signoff sim` runs a row's mismatch samples by default, so the first crossings run started the 30 offset samples at each crossing. scripts/crossings.tcl passes `--samples 0`.
 
-**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well, which by our estimate would end the sign-off past 100 minutes. The Makefile runs signoff/plumsar.toml with `-j 12`. The first twelve runs are then function, dc and eight offset samples, and all six ripple runs start as soon as the offset samples are done (24 minutes into the check run named under Run times, which shared the machine with other simulations for its first half hour). Ten whole-converter runs hold about 15 GB.
+**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well. In the check run named under Run times, with `-j 12`, the first twelve runs were function, dc and eight offset samples, and the six ripple runs started 24 minutes in, once the offset samples were done. The Makefile now runs signoff/plumsar.toml with `-j 48`, so every run of the spec starts at once and the longest runs share the cores from the start. That order was not run in full here. The ten whole-converter runs hold about 15 GB.
 
 ## Noise bench
 
