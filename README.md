@@ -19,7 +19,7 @@ The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter
 
 Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". The specification's rows that are not met, and the parts not built yet, are listed in signoff/pending, which CI prints.
 
-The table gives the figures of one full sign-off run (`.ci/run` on a clean clone, 8 cores, RESULTS_RUN) unless a line names another run. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of one full sign-off run (`.ci/run` on a clean clone of commit 136769a, 8 cores, with other simulations on the machine for its first half hour) unless a line names another run. That run failed, because its ripple decks ran past their time limit; the later commits change only the ripple decks' truncation tolerance and the order of the runs, and were not run through a whole sign-off. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
 | row of the specification | limit | result | status |
 |---|---|---|---|
@@ -27,8 +27,8 @@ The table gives the figures of one full sign-off run (`.ci/run` on a clean clone
 | power at 1 MS/s, logic and reference included | 500 uW | 62.1 uW at typical: vdda 43.2 uW, vddd 15.1 uW, vref 3.7 uW | met |
 | dc_normal: four DC inputs | ±4 LSB | -1 to 0 LSB at typical and fast_hot, -1 to +1 at slow_cold | met |
 | dc_extended: four DC inputs | ±4 LSB | -1 to 0 LSB at every corner | met |
-| ripple_normal: 50 mVpp at 4.7 MHz on vddd, 8 conversions | ±2 LSB | RIPPLE_NORMAL | RIPPLE_NORMAL_STATUS |
-| ripple_extended | ±2 LSB | RIPPLE_EXTENDED | RIPPLE_EXTENDED_STATUS |
+| ripple_normal: 50 mVpp at 4.7 MHz on vddd, 8 conversions | ±2 LSB | no figure: at trtol 25 the nine conversions ran past the bench's 110 minutes in the check run; the decks now run at trtol 70 | not shown |
+| ripple_extended | ±2 LSB | as ripple_normal | not shown |
 | comparator_offset, sigma, extracted | 4 mV | 1.19 mV at typical over 30 samples | met |
 | comparator_noise, extracted, estimate from .noise | 0.5 mV rms | 0.142 mV at fast_hot, 0.111 mV at typical, 0.090 mV at slow_cold (worst of the two common modes) | met |
 | cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |

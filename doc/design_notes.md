@@ -30,7 +30,7 @@ These runs shared the machine with 6 to 22 other simulations, so the time points
 
 Memory is the kit's, not the deck's: every MOSFET instance carries its own copy of the binned model cards, about 0.8 MB each. In a test deck 200 nfet instances took 158 MB, where a copy of the subcircuit holding only the one bin those sizes use took 9 MB. signoff supplies the models, so no deck can change this.
 
-The full check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, `-j 12`, every converter deck at trtol 25) took about 125 minutes. Other simulations held about half of the machine for its first 30 minutes and a crossings run one core for its first hour, and its peak memory was 19.8 GB with those beside it. Its whole-converter runs took about 2,850 CPU s for the function deck (475 s a conversion), about 4,050 s for each dc deck (510 s) and over 5,000 s for each ripple deck (over 560 s). ngspice's "Total analysis time", which the benches print as cpu_s, is elapsed time, so in that run it read up to twice the CPU time. The whole sign-off comes to about 850 CPU minutes, which cannot finish in 120 minutes even on 8 cores once the last ripple runs are alone. The ripple decks therefore run at trtol 70, which took 324 CPU s a conversion at typical against 475 s at trtol 25 (one conversion, code 512 both ways, with the package in place). That setting is outside the tolerance test, and the ripple figures of the README come from the trtol 25 runs of the check run.
+The full check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, `-j 12`, every converter deck at trtol 25) ran for over 120 minutes and failed on the ripple decks' time-out. Other simulations held about half of the machine for its first 30 minutes and a crossings run one core for its first hour, and its peak memory was 19.8 GB with those beside it. Its whole-converter runs took about 2,850 CPU s for the function deck (475 s a conversion), about 4,050 s for each dc deck (510 s) and over 5,300 s for each ripple deck before it was stopped (over 590 s a conversion). ngspice's "Total analysis time", which the benches print as cpu_s, is elapsed time, so in that run it read up to twice the CPU time. The whole sign-off comes to about 850 CPU minutes, which cannot finish in 120 minutes even on 8 cores once the last ripple runs are alone. The ripple decks therefore run at trtol 70, which took 324 CPU s a conversion at typical against 475 s at trtol 25 (one conversion, code 512 both ways, with the package in place). That setting is outside the tolerance test, and the check run gave no ripple figure: its six ripple runs at trtol 25 ran past the bench's limit of 110 minutes and were stopped. No ripple deck has been run to the end at trtol 70.
 
 ## Drawn capacitor DAC
 
