@@ -7,7 +7,7 @@
 
 * The ripple decks loosen the truncation test to trtol 70, the time step of the
 * default reltol 1e-3 and trtol 7 with the convergence of 1e-4, because nine
-* conversions at trtol 25 (about 5,200 CPU s a deck) do not fit CI's 120 minutes.
+* conversions at trtol 25 (over 5,300 CPU s a deck) do not fit CI's 120 minutes.
 * The tolerance test has not covered this setting.
 .options trtol=70
 
