@@ -91,15 +91,15 @@ crossings: netlists
 	tclsh scripts/crossings.tcl doc/crossings.md
 
 # tolerance test of the whole-converter decks, outside CI: five quiet conversions
-# at each corner with the decks' setting and one decade tighter. The
-# slower tighter runs start first, so four simulations at most run side by side.
+# at each corner with the decks' setting and one decade tighter: six simulations
+# side by side, about 9 GB.
 TOLERANCE := $(BUILD)/tolerance
 CORNERS   := typical,slow_cold,fast_hot
 tolerance: netlists
 	@mkdir -p $(TOLERANCE)
 	signoff sim benches/tolerance.toml quiet_tight --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet_tight \
 	  > $(BUILD)/tolerance_tight.log 2>&1 & tight=$$!; \
-	signoff sim benches/tolerance.toml quiet --corner $(CORNERS) -j 1 --out $(TOLERANCE)/quiet \
+	signoff sim benches/tolerance.toml quiet --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet \
 	  > $(BUILD)/tolerance_quiet.log 2>&1; quiet=$$?; \
 	wait $$tight; tight=$$?; \
 	[ $$quiet = 0 ] && [ $$tight = 0 ] || { tail -20 $(BUILD)/tolerance_*.log; exit 1; }

@@ -9,18 +9,30 @@
 * Gear damps the package inductors, where trap rang from point to point.
 .options reltol=1e-4 trtol=25 method=gear klu bypass=1
 
+* A 1 nH package pin, written as a gyrator and a capacitor: i(a->b) = g v(x) and
+* c dv(x)/dt = g v(a,b), so L = c / g^2 = 1 nH. ngspice judges an inductor's
+* truncation error against its own flux and voltage with no absolute floor, so the
+* pins' small currents set time steps far shorter than the circuit needs. Held as the
+* charge L g i on cx, the current is judged against chgtol (1e-14) below 1 mA.
+* Same codes and half the time points of the plain inductor (design notes).
+.subckt package_pin a b
+gi a b x 0 10m
+gv 0 x a b 10m
+cx x 0 100f
+.ends package_pin
+
 * supplies, each pin through 1 ohm and 1 nH
 vdda_src vdda_s 0 {vdd}
 rdda vdda_s vdda_r 1
-ldda vdda_r vdda 1n
+xldda vdda_r vdda package_pin
 rssa 0 vssa_r 1
-lssa vssa_r vssa 1n
+xlssa vssa_r vssa package_pin
 * vddd_ripple is driven by each deck: quiet, or the ripple source
 vddd_src vddd_s vddd_ripple {vddd}
 rddd vddd_s vddd_r 1
-lddd vddd_r vddd 1n
+xlddd vddd_r vddd package_pin
 rssd 0 vssd_r 1
-lssd vssd_r vssd 1n
+xlssd vssd_r vssd package_pin
 
 * reference through 50 ohm
 vref_src vref_s 0 {vref}

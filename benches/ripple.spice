@@ -5,12 +5,6 @@
 
 .include plumsar_bench.spice
 
-* The ripple decks loosen the truncation test to trtol 70, the time step of the
-* default reltol 1e-3 and trtol 7 with the convergence of 1e-4, because nine
-* conversions at trtol 25 (over 5,300 CPU s a deck) do not fit CI's 120 minutes.
-* The tolerance test has not covered this setting.
-.options trtol=70
-
 * half an LSB above the code-512 transition of the range
 .param vdmid = {ext ? 1.17m : 0.88m}
 vinp inp_src 0 {0.6 + vdmid/2}
