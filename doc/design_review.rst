@@ -60,7 +60,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - moderate
      - The noise deck holds the comparator at its firing point with a bench-only bias, integrates over 1/(2 T_int) with T_int from its own transient, and calls the figure an estimate.
      - noise bench against 2 k T gamma / (gm T_int); pair width doubled; a run without the bias must fail
-     - partly done: under Noise bench in the design notes
+     - done on the present comparator at fast_hot, schematic (Noise bench in the design notes): the deck reads 25 % and 30 % above the review's form with gamma 1 at the two common modes; doubling the pair lowers it 1.24 to 1.28 times, as the same form predicts within 3 %, rather than the square root of 2, because the attenuation through the DAC capacitance falls with it; the run without the bias fails
    * - R9
      - The mixed column of cdac could not be drawn clean at the first pitch of the architecture.
      - moderate

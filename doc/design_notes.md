@@ -14,7 +14,21 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **Trap rang on the package inductors.** Over the first 375 ns with reltol 1e-4, trapezoidal integration took 8,207 time points, about three quarters of them in the quiet middle of the clock phases, where it rang from point to point on the 1 nH package. Gear took 2,835 over the same span.
 
-**The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. At the tested setting a further 500 pF with 2 ohm on both supplies, 0.5 ohm of series resistance, capacitance from the substrate to the supplies, 1 ohm substrate taps and cross-domain capacitors each left the count within 10 % or raised it. Shorting all four package inductors saves 61 % of the points, the supply pair alone 27 % and the ground pair alone 9 %, so the cost is not ringing that damping can remove. It may be the truncation test on the inductor flux, whose tolerance is relative to a supply current of about 100 uA, but that is not shown. The benches keep the package as specified.
+**The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. At the tested setting a further 500 pF with 2 ohm on both supplies, 0.5 ohm of series resistance, capacitance from the substrate to the supplies, 1 ohm substrate taps and cross-domain capacitors each left the count within 10 % or raised it. Shorting all four package inductors saves 61 % of the points, the supply pair alone 27 % and the ground pair alone 9 %, so the cost is not ringing that damping can remove. The benches keep the package as specified.
+
+**The inductors' own truncation test set the time step, not the circuit.** ngspice judges an inductor's truncation error against its own flux and voltage, with no absolute floor, so the pins' currents of 0.1 to a few mA were integrated far more finely than anything on the macro. Each 1 nH pin is now a gyrator and a capacitor (`package_pin` in benches/plumsar_bench.spice: i = g v(x), c dv(x)/dt = g v(a,b), L = c/g^2), whose current is held as the capacitor charge L g i and so is judged against chgtol. Two conversions of the quiet input at slow_cold with the setting of the decks, in copies of the deck that `signoff sim benches/tolerance.toml quiet --corner slow_cold` generated (extracted cdac and comparator), cut to 2,125 ns and run by hand, at most seven side by side on 8 cores:
+
+| package | time points | rejected | iterations | CPU s (user) | codes |
+|---|---|---|---|---|---|
+| 1 nH inductors | 15,609 | 4,362 | 59,078 | 1,114 | 512, 512 |
+| inductors shorted | 7,962 | 2,180 | 37,382 | 696 | 512, 512 |
+| gyrator, g = 1 S (the inductor's own scale) | 15,573 | 4,375 | 58,828 | 1,055 | 512, 512 |
+| gyrator, g = 0.1 S (floor 100 uA) | 10,552 | 2,770 | 44,358 | 729 (analysis time) | 512, 512 |
+| gyrator, g = 10 mS (floor 1 mA) | 8,212 | 2,158 | 37,212 | 680 | 512, 512 |
+| gyrator, g = 1 mS (floor 10 mA) | 8,025 | 2,229 | 37,227 | 674 | 512, 512 |
+| gyrator, g = 10 mS, trap | 5,662 | 1,353 | 27,616 | 498 | 512, 512 |
+
+At g = 1 S the gyrator costs what the inductor costs, so the saving is the floor of the test and not the gyrator itself. The benches take g = 10 mS, which gives nearly all of the saving at the smallest floor. Over the first 400 ns the supply waveforms of the gyrator and of the plain inductor agree within 40 nV in the quiet part of a clock phase, and within 1.6 mV at the sharpest edge peaks, about 300 ps wide, which the gyrator run crosses in fewer points; the differential top-plate voltage differs by 0.4 uV rms. Trap with the gyrator took another 30 % fewer points, but left 174 uV of slow supply movement in a quiet 10 ns where both gear runs settle within 40 nV, so the decks stay on gear.
 
 ## Run times
 
@@ -135,16 +149,17 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 The noise deck holds both first-stage drains at the firing point through 1 Mohm from a bench-only source, found by a 32-step bisection, and integrates the input-referred density of `.noise` up to 1/(2 T_int), with T_int from a transient of the same deck. The figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At fast_hot it read 0.153 mV at 0.70 V and 0.156 mV at 0.82 V on the first comparator (`signoff sim signoff/plumsar.toml noise --corner fast_hot`, schematic). The inputs now come through 2.7 pF of MIM and 200 ohm, as in the offset bench and as the top plates see them in the converter, and the figure is referred to the bottom-plate source, so it includes the top-plate attenuation. The saturation check reads the pair's own drains (xp, xn) behind the cascode.
 
-The checks of the design review were run on the comparator before its output latch was rebuilt (the first stage is unchanged):
+The checks of the design review (R8) were first run on the first comparator, fed at its gates, where the deck read 0.156 mV at fast_hot against 0.085 mV from 2 k T gamma / (gm T_int) with gamma 1 (gm 0.771 mS, T_int 1.96 ns), 1.8 times the review's form. They were run again on the present cascoded comparator at fast_hot, schematic, on copies of the deck that `signoff sim signoff/plumsar.toml noise --corner fast_hot --schematic` generated, with lines added to print the pair's gm at the hold point and the attenuation from the bottom-plate source to the gates (ac at 1 MHz). The hand figures divide by that attenuation and take gamma 1:
 
-| check | result |
-|---|---|
-| run without the bias | fails with "input pair not in saturation" (pair vds 43 uV, gain 3e-4) |
-| pair width doubled to 120 um | 0.153 to 0.110 mV at 0.70 V (ratio 1.39), 0.156 to 0.110 mV at 0.82 V (ratio 1.42) |
-| 2 k T gamma / (gm T_int), gm of one device 0.771 mS, T_int 1.96 ns | 0.070 mV (gamma 2/3) to 0.085 mV (gamma 1), so the deck's 0.156 mV is not within 30 % |
-| 4 k T gamma / (gm T_int), both devices of the pair counted | 0.121 mV with gamma 1 (deck 29 % higher) and 0.155 mV with the gamma of about 1.6 that the kit's model shows at this bias |
+| check | cm 0.70 V | cm 0.82 V |
+|---|---|---|
+| deck | 0.163 mV (T_int 2.69 ns, gm 0.604 mS, attenuation 0.629) | 0.167 mV (T_int 2.18 ns, gm 0.771 mS, attenuation 0.626) |
+| 2 k T gamma / (gm T_int), the review's form | 0.131 mV, deck 25 % higher | 0.129 mV, deck 30 % higher |
+| 4 k T gamma / (gm T_int), both devices of the pair | 0.185 mV, deck 12 % lower | 0.183 mV, deck 8 % lower |
+| pair width doubled to 120 um | 0.131 mV (ratio 1.24); the review's form gives 0.135 mV | 0.131 mV (ratio 1.28); the review's form gives 0.133 mV |
+| run without the bias | fails with "input pair not in saturation" (pair vds 47 uV, gain 3e-4) | |
 
-The pair's channel noise is 98 % of the total. We read the second form as the right one for a differential pair, but the check as the review wrote it is not met, and it stays open.
+The deck lies within 30 % of the review's form at both common modes, and follows it when the pair is doubled. Doubling the pair lowers the figure by 1.24 to 1.28 times rather than the square root of 2, because the doubled gate capacitance also lowers the attenuation through the 2.7 pF of DAC capacitance (0.63 to 0.47) and lengthens T_int (2.69 to 3.89 ns at 0.70 V). The pair's channel noise was 98 % of the total on the first comparator; that split was not read again.
 
 ## One conversion read at typical
 
