@@ -100,7 +100,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - Every whole-converter deck runs at a tolerance that a recorded test shows to be enough: one code for the quiet conversions, unchanged at the next tighter setting, at each corner.
      - the tolerance test (make tolerance) per corner, in the design notes; ripple and dc rows at that tolerance
-     - partly done: every whole-converter deck runs at reltol 1e-4 and gear, function and dc at the tested trtol 25 and the ripple decks at trtol 70 to fit CI's 120 minutes, outside the test; the test gave 512 five times with that setting at typical and slow_cold and with reltol 1e-5 at fast_hot (doc/tolerance.md), and its other three runs are listed as open
+     - done: every whole-converter deck runs at reltol 1e-4, trtol 25 and gear, with the package pins as gyrators; the test gives 512 five times at every corner with that setting and with reltol 1e-5 (doc/tolerance.md)
    * - R13
      - The ripple bench started four whole-converter simulations beside signoff's own, so CI held 16 at about 1.5 GB each and peaked at 23.8 GB of 24.1 GB; with four more beside it the kernel killed several.
      - serious
@@ -112,7 +112,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - Agreement runs inside the dc bench. A conversion must cost under 90 CPU s at slow_cold and under 1 GB at the tested tolerance. The package ringing is damped on the macro.
      - cpu_s of every whole-converter run; CI's CPU minutes in the design notes
-     - open: 385 CPU s a conversion at typical and 464 s at slow_cold, 1.47 GB; listed in signoff/pending with the three attempts in the design notes
+     - open: 284 CPU s a conversion at typical and 294 s at slow_cold, 1.48 GB, after the package pins became gyrators (half the time points); listed in signoff/pending with the five attempts in the design notes
    * - R15
      - The comparator kicks both top plates by about 10 mV when clkc rises, and about 1 mV returns differentially through the bottom-plate switches before the decision.
      - moderate

@@ -10,7 +10,7 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **Code-to-code wander with no ripple.** A ripple part run with the ripple amplitude set to zero still gave 513, 511, 511, 511 and 513 for one mid-scale input at typical before the vref branch was widened, and 512, 512, 513, 511 and 511 after. The cause was the simulator, not the circuit: at reltol 1e-4 five quiet conversions of the same input gave 512 five times at typical and at fast_hot, where 1e-3 had let the floating top plates settle anywhere within about 0.8 mV.
 
-**The truncation tolerance decides a half-LSB input too.** With reltol 1e-4 and trtol 70, which keeps the time step of the default reltol 1e-3 and trtol 7, a quiet conversion half an LSB above the 511/512 transition read 509 once the package inductors were shorted. With trtol 25 it reads 512 both ways. chgtol 1e-13 read 517, and abstol 1e-9 with vntol 1e-5 read 513 with the package shorted, so both were dropped. Every whole-converter deck now takes `reltol=1e-4 trtol=25 method=gear klu bypass=1` from benches/plumsar_bench.spice.
+**The truncation tolerance decides a half-LSB input too.** With reltol 1e-4 and trtol 70, which keeps the time step of the default reltol 1e-3 and trtol 7, a quiet conversion half an LSB above the 511/512 transition read 509 once the package inductors were shorted. With trtol 25 it reads 512 both ways. chgtol 1e-13 read 517, and abstol 1e-9 with vntol 1e-5 read 513 with the package shorted, so both were dropped. Every whole-converter deck now takes `reltol=1e-4 trtol=25 method=gear klu bypass=1` from benches/plumsar_bench.spice, the ripple decks included, and `make tolerance` gives 512 five times at each corner with that setting and with reltol 1e-5 (doc/tolerance.md).
 
 **Trap rang on the package inductors.** Over the first 375 ns with reltol 1e-4, trapezoidal integration took 8,207 time points, about three quarters of them in the quiet middle of the clock phases, where it rang from point to point on the 1 nH package. Gear took 2,835 over the same span.
 
