@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance flow test unit rtl-test gate-test signoff clean
 
 all: demo
 
@@ -60,6 +60,10 @@ $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
 
 $(NETLIST)/sar_logic.spice: $(BUILD)/logic_synth/sar_logic.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl -lib $(CELLS_SPICE) -o $@ $<
+
+# stock OpenROAD flow of the logic at the slow and fast Liberty corners
+flow:
+	tclsh scripts/flow.tcl --work $(BUILD)/flow
 
 # one conversion in each range at typical
 DEMO := $(BUILD)/demo

@@ -32,7 +32,10 @@ The table gives the figures of one full sign-off run (`.ci/run` on a clean clone
 | comparator_offset, sigma, extracted | 4 mV | 1.19 mV at typical over 30 samples | met |
 | comparator_noise, extracted, estimate from .noise | 0.5 mV rms | 0.142 mV at fast_hot, 0.111 mV at typical, 0.090 mV at slow_cold (worst of the two common modes) | met |
 | cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |
-| DNL and SNDR on the model, model agreement, logic bench, logic flow | | not built | open |
+| flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.183 ns at ss_n40C_1v60, 2.573 ns at ff_n40C_1v95 (`signoff sim signoff/plumsar.toml flow --corner typical`) | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns, same run | met |
+| flow_violations: routing DRC and antenna | 0 | 0, same run | met |
+| DNL and SNDR on the model, model agreement, logic bench | | not built | open |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.2 ns apart and settle with time constants under 3 ns, the top plates settle in the tracking time, and clkc falls 2 to 4 ns after the capturing clk edge. doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
 
@@ -48,11 +51,12 @@ Other figures: the latency from the sampling instant to done is 656.2 ns (10.5 c
 | `make blocks` | the switch and clock benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |
 | `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
+| `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow, printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
 | `make pictures` | the layout pictures in doc/ |
 
 `signoff` is the project's sign-off command and is needed for `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of signoff/pending are open it ends with SIGNOFF OPEN.
 
-The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd), xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, GNU make and tclsh 8.6 with tcllib, and KLayout's Python module for the layout pictures. `.ci/run` installs the Debian packages among them and checks for the rest.
+The other tools are the SKY130 PDK (sky130A under `PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd), xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make and tclsh 8.6 with tcllib, and KLayout, whose Python module also draws the layout pictures. `.ci/run` installs the Debian packages among them and checks for the rest.
 
 ## Pins
 
@@ -78,6 +82,7 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 | cells/ | xschem schematics of the leaf cells: cdac, bitswitch, topswitch, comparator, phases |
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog |
+| flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic |
 | benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test and the demo, with the block rows and the crossing corners |
 | scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs (tests/cases) and planted faults (tests/faults) |

@@ -133,6 +133,31 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
 
+## Logic flow
+
+`tclsh scripts/flow.tcl` (`make flow`, and the bench flow of signoff/plumsar.toml) runs the kit's stock OpenROAD-flow-scripts on rtl/sar_logic.sv for the sky130hd platform, from its own Yosys synthesis through read_slang to routing, fill and GDS, on 2 cores. flow/report.tcl then loads the routed design with its RCX parasitics at ss_n40C_1v60 and ff_n40C_1v95 and reports the worst setup and hold path of each corner, the hold paths from comp, ports without a check and the antenna check; the script reads that report and the detailed router's DRC report and prints the figures. Everything goes to build/flow, or under build/signoff for the bench.
+
+The constraints (flow/sar_logic.sdc) take clk at 62.5 ns with the 45 % high phase of the worst duty cycle, a derate of 0.95 early and 1.05 late, comp valid 44 ns into the cycle and held 2 ns past the capturing edge (design review R6), the selects due 59 ns before the next edge (the trial's 28 ns for the DAC and 31 ns for the decision), and the controller's inputs and data and done at a fifth of the period.
+
+| figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| worst setup slack | 0.183 ns, track to un[3] | 2.573 ns |
+| worst hold slack | 0.461 ns | 0.210 ns, removal of rst_n at data[9] |
+| hold slack of comp | 1.851 ns | 1.874 ns |
+| routing DRC and antenna violations | 0 and 0 | |
+
+These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which met the five flow rows and took 191 s for the whole flow on 2 cores. The stock synthesis gives 127 cells against the 114 of scripts/synth.tcl, and the routed block holds 173 cells (port and clock buffers and three hold buffers added) on a die of 71.6 um square. The transistor netlist of the converter benches still comes from scripts/synth.tcl, so the routed logic is not the netlist that the converter simulations run.
+
+**The stock global route step drops the clock waveform.** Its reference-SDC script recreates the clock from the period alone, so every step after global routing and the first final report timed a 50 % duty cycle: the recovery check of rst_n into trkt stood against the falling edge at 31.25 ns instead of 28.125 ns. A hook after that step reads flow/sar_logic.sdc again, and the script fails unless the final SDC holds the waveform and both derates.
+
+**The selects meet their budget by 0.18 ns at the slow corner.** The path is the track flop (dfstp_2, 1.54 ns from clock to output at ss_n40C_1v60) through a buffer, an XNOR and the port buffer, 3.32 ns from the clk pin with 0.76 ns of clock tree. A first budget that also set aside 1 ns for the phases buffers (output delay 60 ns) failed there by 0.76 ns at 23 endpoints, and the flow's repair could not close it. The budget now follows the architecture's split, and the phases buffers and switch drivers come out of the DAC's 28 ns.
+
+**Controller inputs at half a period failed recovery into trkt.** rst_n at 31.25 ns reached the falling-edge trkt flop after the 28.125 ns edge, 2.7 ns late during repair. The controller's inputs now arrive a fifth of the period into the cycle, which leaves the recovery check 15.1 ns.
+
+**The port buffers were delay cells.** The stock port buffering put sky130_fd_sc_hd__clkdlybuf4s15_1 on each of the 49 ports it buffered. Those cells are now kept out of the flow.
+
+**The conb_1 padding had no work to do.** The one tie cell drives up[10], and it landed between filler cells with or without the padding. The stock flow's KLayout DRC deck found no error in either GDS (`make drc` of the stock flow, run by hand). up[10] has no path to time, so the report lists it apart and the port check skips it.
+
 ## Bench scripts
 
 **A loop variable read as a vector.** The first offset bench compared a control variable with the word `low` inside `if`, and ngspice looked for a vector named low. The warning voided all 30 mismatch runs of the first full sign-off run. The loop now runs over the numbers 1 and -1.
