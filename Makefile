@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance test unit rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance test unit model-test rtl-test gate-test signoff clean
 
 all: demo
 
@@ -111,6 +111,10 @@ test: unit rtl-test gate-test signoff
 
 unit: layout
 	tclsh tests/all.tcl
+
+# the model's own tests, also part of unit: its noise and parameter file in Icarus, DNL and SNDR
+model-test:
+	tclsh tests/all.tcl 'model*.test'
 
 rtl-test:
 	@mkdir -p $(BUILD)/rtl

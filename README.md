@@ -32,9 +32,13 @@ The table gives the figures of one full sign-off run (`.ci/run` on a clean clone
 | comparator_offset, sigma, extracted | 4 mV | 1.19 mV at typical over 30 samples | met |
 | comparator_noise, extracted, estimate from .noise | 0.5 mV rms | 0.142 mV at fast_hot, 0.111 mV at typical, 0.090 mV at slow_cold (worst of the two common modes) | met |
 | cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |
-| DNL and SNDR on the model, model agreement, logic bench, logic flow | | not built | open |
+| dnl_normal, dnl_extended: DNL on the model, 5 mismatch samples at each corner | ±0.7 LSB | -0.195 to +0.174 LSB | met (`signoff sim`, see below) |
+| sndr_normal, sndr_extended: -1 dBFS at 489.99 kHz on the model, 5 samples at each corner | 56 dB | 60.29 to 60.75 dB | met (`signoff sim`, see below) |
+| model agreement, logic bench, logic flow | | not built | open |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.2 ns apart and settle with time constants under 3 ns, the top plates settle in the tracking time, and clkc falls 2 to 4 ns after the capturing clk edge. doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
+
+The model rows come from `signoff sim signoff/plumsar.toml model --corner typical,slow_cold,fast_hot`, not from the sign-off run above. In each run the model takes its DAC weights, comparator offset and noise from simulations of the extracted cdac and comparator at the run's own corner and sample (doc/design_notes.md, Real-number model).
 
 Other figures: the latency from the sampling instant to done is 656.2 ns (10.5 cycles, function run). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical (offset bench of the same run). The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png).
 
@@ -45,6 +49,7 @@ Other figures: the latency from the sampling instant to done is 656.2 ns (10.5 c
 | `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
 | `make layout` | draws cdac and the comparator in Magic into build/layout |
 | `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
+| `make model-test` | the real-number model's own tests in Icarus and Tcl (also part of `make test`) |
 | `make blocks` | the switch and clock benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |
 | `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
@@ -77,8 +82,8 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 |---|---|
 | cells/ | xschem schematics of the leaf cells: cdac, bitswitch, topswitch, comparator, phases |
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
-| rtl/ | sar_logic in SystemVerilog |
-| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test and the demo, with the block rows and the crossing corners |
+| rtl/ | sar_logic in SystemVerilog, and plumsar_model, the real-number model that runs around it |
+| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
 | scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |

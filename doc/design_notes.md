@@ -133,6 +133,38 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
 
+## Real-number model
+
+rtl/plumsar_model.sv runs the unchanged RTL of sar_logic in Icarus and puts the analog blocks' equations around it. At the falling edge of trkt each DAC half stores Q = vref C_total - sum of C_k V_bot,k plus a random kT/C charge with a sigma of sqrt(k T C_total), where C_total holds every group and the top-plate parasitic. At each falling clk edge with cmp_en set its top plate sits at (Q + sum of C_k V_bot,k) / C_total, and comp rises when V_top,p - V_top,n plus the comparator noise exceeds the offset. Offset and noise are interpolated at the model's own top-plate common mode between the two ends that the comparator benches measure, 0.70 V and 0.82 V. That common mode is 0.753 V in the normal range and 0.762 V in the extended range at typical, so each range gets its own figures. Noise is drawn with $dist_normal in millionths of a sigma and scaled, with one seed for the comparator and another for sampling.
+
+The `model` bench of signoff/plumsar.toml (scripts/model_bench.tcl) runs once for each corner and mismatch sample. It first simulates the extracted blocks with the run's own header and netlist:
+
+| simulation | gives | source |
+|---|---|---|
+| AC deck of the dac bench on cdac with the route loads | every group's capacitance to its top plate, route coupling included, and each top plate's parasitic | scripts/dac_bench.tcl |
+| circuit of the offset bench with a shorter search, 10 steps over ±16 mV after a low decision | offset at 0.70 V and 0.82 V | benches/offset.sp |
+| noise bench, fired 2 mV above the sample's trip point and held at it | noise at 0.70 V and 0.82 V | benches/noise.sp |
+
+The figures go to model.params in the run's folder with the corner's temperature and vref, and the model stops with an error on a missing, unknown, repeated or garbled parameter. Two testbenches then run in each range. benches/model/transitions_tb.sv finds every transition level with both noise sources off by bisection to 0.002 LSB, about 11,300 conversions a range, and scripts/model_figures.tcl takes the DNL from those levels. benches/model/record_tb.sv converts 4096 samples of a -1 dBFS sine of 2007 cycles in the record (489.99 kHz at 1 MS/s) with the noise on, and the SNDR comes from an unwindowed FFT of that coherent record. `make model-test` runs the model's own tests, which are also part of `make unit`: a sigma of 0.3 mV draws 0.3 mV rms, an input on the 511/512 transition goes up in about half of 4,000 conversions, 84 % go up at 1 sigma above and all of them with no noise, and the DNL and SNDR code meets known answers and rejects broken records.
+
+Five mismatch samples at each corner (`signoff sim signoff/plumsar.toml model --corner typical,slow_cold,fast_hot -j 2`, extracted cdac and comparator, model view):
+
+| corner | DNL normal | DNL extended | SNDR normal | SNDR extended | comparator noise | CPU a run |
+|---|---|---|---|---|---|---|
+| typical | -0.184 to +0.145 LSB | -0.184 to +0.145 LSB | 60.47 to 60.70 dB | 60.49 to 60.68 dB | 0.110 to 0.111 mV | 69 to 76 s |
+| slow_cold | -0.172 to +0.127 LSB | -0.172 to +0.127 LSB | 60.60 to 60.75 dB | 60.60 to 60.75 dB | 0.090 to 0.094 mV | 62 to 73 s |
+| fast_hot | -0.193 to +0.174 LSB | -0.195 to +0.172 LSB | 60.29 to 60.57 dB | 60.32 to 60.49 dB | 0.142 mV | 65 to 76 s |
+
+Every sample meets the specification's ±0.7 LSB and 56 dB, and the 59 dB stretch as well. Without mismatch at typical the DNL is +0.119 LSB at code 271 in both ranges, against +0.118 LSB at code 399 that the dac bench computes from the same weights. About half of a run is the offset search (36 s at typical), 7 s the noise bench, 1 s the DAC and 26 s the four Icarus runs. The CPU times were read from the bench's own process and its children with two runs side by side.
+
+**The noise bench failed on mismatch samples.** In 2 of the first 5 samples at typical the noise bench stopped with "the second stage never fired". Its transient fires the comparator with a fixed 1 mV, and sample 4, whose offset search reads +0.73 mV, needed 1.33 to 1.53 mV in that first decision. The pair devices' delvto was printed in both decks and is the same, so the mismatch draw is shared, and the difference lies between the noise bench's first decision and the offset search's second one. The model bench therefore fires the noise bench 2 mV above the sample's trip point and holds it at that trip point for `.noise`, by replacing those two lines of the deck. Without mismatch the noise figures stay the same to four digits, 0.1106 mV and 0.1109 mV at typical.
+
+**The whole offset bench is too slow for the model's budget.** It takes about 135 s at typical for its 60 searching transients, its kickback search, decision time and power. The model bench keeps the bench's circuit and stimulus but searches 10 steps over ±16 mV at each common mode and after a low decision only, since the hysteresis stays under 0.02 mV. A trip point outside the range stops the run.
+
+**Icarus spent most of its time in loops over the groups.** The first model summed the eleven groups in a function call per group at every decision, and a conversion took 1.6 to 1.9 ms. Tables of partial sums for groups 0 to 5 and 6 to 10 bring it to 0.6 ms, of which the RTL of sar_logic alone takes 0.4 ms.
+
+The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (see comparator_kickback in signoff/pending). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
+
 ## Bench scripts
 
 **A loop variable read as a vector.** The first offset bench compared a control variable with the word `low` inside `if`, and ngspice looked for a vector named low. The warning voided all 30 mismatch runs of the first full sign-off run. The loop now runs over the numbers 1 and -1.
