@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance flow test unit model-test rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance flow logic test unit model-test logic-test rtl-test gate-test signoff clean
 
 all: demo
 
@@ -64,6 +64,10 @@ $(NETLIST)/sar_logic.spice: $(BUILD)/logic_synth/sar_logic.v scripts/verilog_to_
 # stock OpenROAD flow of the logic at the slow and fast Liberty corners
 flow:
 	tclsh scripts/flow.tcl --work $(BUILD)/flow
+
+# self-checking bench around the model and the reset test on the netlist, as the logic bench runs them
+logic: $(BUILD)/logic_synth/sar_logic.v
+	tclsh scripts/logic_bench.tcl --work $(BUILD)/logic
 
 # one conversion in each range at typical
 DEMO := $(BUILD)/demo
@@ -119,6 +123,10 @@ unit: layout
 # the model's own tests, also part of unit: its noise and parameter file in Icarus, DNL and SNDR
 model-test:
 	tclsh tests/all.tcl 'model*.test'
+
+# the logic bench's own tests, also part of unit: its parser and the reset test on a netlist with a flop left unreset
+logic-test:
+	tclsh tests/all.tcl 'logic*.test'
 
 rtl-test:
 	@mkdir -p $(BUILD)/rtl

@@ -37,7 +37,9 @@ The table gives the figures of one full sign-off run (`.ci/run` on a clean clone
 | flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.183 ns at ss_n40C_1v60, 2.573 ns at ff_n40C_1v95 (`signoff sim signoff/plumsar.toml flow --corner typical`) | met |
 | flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns, same run | met |
 | flow_violations: routing DRC and antenna | 0 | 0, same run | met |
-| model agreement, logic bench | | not built | open |
+| logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions (`signoff sim signoff/plumsar.toml logic --corner typical`) | met |
+| logic_reset: unknown output bits of the synthesised netlist after reset | 0 | 0, same run | met |
+| model agreement | | not built | open |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.2 ns apart and settle with time constants under 3 ns, the top plates settle in the tracking time, and clkc falls 2 to 4 ns after the capturing clk edge. doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
 
@@ -52,6 +54,8 @@ Other figures: the latency from the sampling instant to done is 656.2 ns (10.5 c
 | `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
 | `make layout` | draws cdac and the comparator in Magic into build/layout |
 | `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
+| `make logic` | the self-checking bench around the model and the reset test on the synthesised netlist, printing failures, checks and unknowns |
+| `make logic-test` | the logic bench's own tests (also part of `make test`) |
 | `make model-test` | the real-number model's own tests in Icarus and Tcl (also part of `make test`) |
 | `make blocks` | the switch and clock benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |

@@ -190,6 +190,20 @@ Every sample meets the specification's ±0.7 LSB and 56 dB, and the 59 dB stretc
 
 The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (see comparator_kickback in signoff/pending). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
 
+## Logic bench
+
+The `logic` bench of signoff/plumsar.toml (scripts/logic_bench.tcl, also `make logic`) runs two testbenches in Icarus. benches/logic/conversions_tb.sv runs the unchanged RTL inside plumsar_model with tests/cases/model_ideal.params and both noise sources off, so every code is decided exactly. It converts every code of both ranges once, each input placed mid-code, in one shuffled list, so the range changes between most conversions, then inputs of 1, 1.01, 1.25 and 2 times full scale both ways in both ranges, which must clip at 0 and 1023. start is held for back-to-back conversions, with idle gaps of one to three cycles before about one conversion in eight, and a start after idle takes a new range at the same edge. Inside a conversion start, range and the input move at random and must be ignored. rst_n falls three times, in a trial, while tracking and while done is high, and every output must then show the reset state and the next conversion, started after idle, must be right.
+
+A reference sequence follows start and range at the edges where the architecture takes them, reads the input at the falling edge in cycle 4 and gives D = min(1023, max(0, floor(Vd / LSB) + 512)). Each cycle it checks done, and in cycle 15 the code, and between results data must hold what it showed with done. `checks` counts the conversions whose code was checked and `failures` every failed check, including a code of either range that was never converted right.
+
+benches/logic/reset_tb.sv runs the netlist that the Makefile synthesises from rtl/sar_logic.sv with the kit's functional cell models, as `make gate-test` does. rst_n falls from x with the clock stopped, the clock then runs four cycles in reset and four after it, and `unknowns` counts the output bits that were x or z at any sample. The inputs are held at four settings of start, range and comp, and the bench takes the worst. The bench remakes the netlist first, so the test always runs on the netlist of the RTL beside it. `make logic-test` checks the figure parser on known and garbled lines and shows that a netlist whose data[0] flop is swapped for dfxtp_1, a flop without reset, gives one unknown.
+
+`signoff sim signoff/plumsar.toml logic --corner typical` met the three rows: 0 failures, 2,065 conversions checked (2,067 started, two cut by reset, with 1,016 range changes between conversions and 127 starts from idle with a new range) and 0 unknowns, in about 3 s of CPU. The planted fault tests/faults/bit4_decision_late.patch takes bit 4's decision at the edge that ends cycle 11, on bit 3's comparison. On a patched copy of the tree the same command gave 2,049 failures, and `make rtl-test` failed as well.
+
+**The bench never finished.** The reset of a conversion was keyed on its planned cycle, and -1, meaning none, matched the idle cycle, so the first idle gap reset the logic at every edge. Resets now need a cycle of 0 or more.
+
+**One wrong code counted sixteen times.** The first check of the held data compared it with the ideal code, so a wrong result failed again in every cycle until the next done. data is now held against what it showed with done.
+
 ## Bench scripts
 
 **A loop variable read as a vector.** The first offset bench compared a control variable with the word `low` inside `if`, and ngspice looked for a vector named low. The warning voided all 30 mismatch runs of the first full sign-off run. The loop now runs over the numbers 1 and -1.
