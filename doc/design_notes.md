@@ -32,19 +32,22 @@ At g = 1 S the gyrator costs what the inductor costs, so the saving is the floor
 
 ## Run times
 
-Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold, at the tested tolerance, and neither is met.
+Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). That is elapsed time, so it reads high whenever runs share the cores. The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold at the tested tolerance, and neither is met.
 
 | run | setting | time points | iterations | CPU s a conversion | memory |
 |---|---|---|---|---|---|
-| five quiet conversions at typical, schematic, as reported by the review of the first converter | reltol 1e-4, trap | 65,393 | 219,888 | 398 | |
-| five quiet conversions at typical, schematic (make tolerance) | reltol 1e-4, trtol 25, gear | 36,691 | 137,419 | 385 | 1.47 GB |
-| five quiet conversions at slow_cold, schematic (make tolerance) | reltol 1e-4, trtol 25, gear | 36,769 | 141,628 | 464 | 1.47 GB |
+| five quiet conversions at typical, schematic, as reported by the review of the first converter | reltol 1e-4, trap, 1 nH inductors | 65,393 | 219,888 | 398 | |
+| five quiet conversions at typical (make tolerance at f0b82e3, 6 to 22 other simulations on 8 cores) | reltol 1e-4, trtol 25, gear, 1 nH inductors | 36,691 | 137,419 | 385 | 1.47 GB |
+| the same at slow_cold | as above | 36,769 | 141,628 | 464 | 1.47 GB |
+| five quiet conversions at typical (make tolerance at 220844d, six runs on 8 cores) | reltol 1e-4, trtol 25, gear, package pins as gyrators | 20,208 | 88,432 | 284 | 1.48 GB |
+| the same at slow_cold | as above | 20,668 | 94,644 | 294 | 1.48 GB |
+| the same at fast_hot | as above | 20,024 | 86,229 | 276 | 1.48 GB |
 
-These runs shared the machine with 6 to 22 other simulations, so the time points and iterations compare better than the CPU seconds. In one conversion at typical 48 % of the points fall in the 8 ns after the rising clk edge and 39 % after the falling edge, 66 % in the trials and 15 % in tracking, and device evaluation takes about 70 % of the CPU time. Bypass stays on (without it the first 375 ns took 176 s instead of 154 s).
+Five attempts at the budget are recorded above: gear in place of trap (65 % fewer points over the first 375 ns), the truncation tolerance (trtol 70 saved a third of the time but moved a half-LSB code with the package shorted, so trtol 25 stays), damping on the macro (a quarter of the points with the first decoupling, nothing more after it), the package pins as gyrators (45 % fewer points, kept), and trap with the gyrators (30 % fewer points again, dropped for the supply settling it left). What is left is device evaluation at every iteration. The converter holds 2,169 MOSFETs, 1,441 of them in the logic's standard cells, 638 in the 22 bitswitches and 64 in the comparator. In one conversion at typical, before the gyrators, 48 % of the points fell in the 8 ns after the rising clk edge and 39 % after the falling edge, and device evaluation took about 70 % of the CPU time. Bypass stays on (without it the first 375 ns took 176 s instead of 154 s).
 
-Memory is the kit's, not the deck's: every MOSFET instance carries its own copy of the binned model cards, about 0.8 MB each. In a test deck 200 nfet instances took 158 MB, where a copy of the subcircuit holding only the one bin those sizes use took 9 MB. signoff supplies the models, so no deck can change this.
+Memory is the kit's, not the deck's: every MOSFET instance carries its own copy of the binned model cards, about 0.7 MB each. In a test deck 200 nfet instances took 158 MB, where a copy of the subcircuit holding only the one bin those sizes use took 9 MB. signoff supplies the models, so no deck can change this.
 
-The full check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, `-j 12`, every converter deck at trtol 25) ran for over 120 minutes and failed on the ripple decks' time-out. Other simulations held about half of the machine for its first 30 minutes and a crossings run one core for its first hour, and its peak memory was 19.8 GB with those beside it. Its whole-converter runs took about 2,850 CPU s for the function deck (475 s a conversion), about 4,050 s for each dc deck (510 s) and over 5,300 s for each ripple deck before it was stopped (over 590 s a conversion). ngspice's "Total analysis time", which the benches print as cpu_s, is elapsed time, so in that run it read up to twice the CPU time. The whole sign-off comes to about 850 CPU minutes, which cannot finish in 120 minutes even on 8 cores once the last ripple runs are alone. The ripple decks therefore run at trtol 70, which took 324 CPU s a conversion at typical against 475 s at trtol 25 (one conversion, code 512 both ways, with the package in place). That setting is outside the tolerance test, and the check run gave no ripple figure: its six ripple runs at trtol 25 ran past the bench's limit of 110 minutes and were stopped. No ripple deck has been run to the end at trtol 70.
+An earlier check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, every converter deck at trtol 25 with plain 1 nH inductors, other simulations on the machine) passed 120 minutes and failed on the ripple decks' time-out, at over 590 CPU s a conversion. The ripple decks then ran at trtol 70, outside the tolerance test, and CI passed with that commit (c8cb633) in 5,865 s; its output was not kept. With the package pins as gyrators every deck is back at the tested setting.
 
 ## Drawn capacitor DAC
 
