@@ -190,6 +190,15 @@ Every sample meets the specification's ±0.7 LSB and 56 dB, and the 59 dB stretc
 
 The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (see comparator_kickback in signoff/pending). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
 
+**The planted model fault is one C7 unit a half on vsub.** Since every bench reads the extracted cdac, a slip in its schematic alone moves no model figure, so tests/faults/c7_unit_on_vsub.patch changes the schematic and scripts/cdac_layout.tcl alike. In each half the top unit of column 12 is cut from the C7 strip and joined to the ring, so C7 has 127 units and the unit hangs between the top plate and vsub. On a patched copy, after `make netlists layout`, `signoff run signoff/cdac.toml --only drc,lvs` still passes both (LVS matches uniquely), and `signoff sim signoff/plumsar.toml model --corner typical --samples 0` gives:
+
+| tree | DNL normal | DNL extended | SNDR normal | SNDR extended | top-plate parasitic |
+|---|---|---|---|---|---|
+| clean | +0.119 LSB at code 271 | +0.119 LSB at code 975 | 60.60 dB | 60.62 dB | 63.46 fF |
+| patched | +1.060 LSB at code 767 | +1.061 LSB at code 255 | 55.19 dB | 55.29 dB | 66.36 fF |
+
+The worst code is not the missing one. Codes 127, 383, 639 and 895 fall to -0.93 LSB, but the carries into C8 and C9 now see a lower sum one unit short, so codes 255 and 767 widen to +1.06 LSB and 511 to +0.98 LSB. The [[fault]] entry of signoff/plumsar.toml names dnl_normal, and dnl_extended and both 56 dB SNDR rows fail as well. tests/cdac_placement.test fails 3 of its 10 cases on the patched copy, because they start from the built array, whose C7 groups now hold 127 units and whose top plates each reach vsub through one unit. It passes all 10 on the clean tree.
+
 ## Logic bench
 
 The `logic` bench of signoff/plumsar.toml (scripts/logic_bench.tcl, also `make logic`) runs two testbenches in Icarus. benches/logic/conversions_tb.sv runs the unchanged RTL inside plumsar_model with tests/cases/model_ideal.params and both noise sources off, so every code is decided exactly. It converts every code of both ranges once, each input placed mid-code, in one shuffled list, so the range changes between most conversions, then inputs of 1, 1.01, 1.25 and 2 times full scale both ways in both ranges, which must clip at 0 and 1023. start is held for back-to-back conversions, with idle gaps of one to three cycles before about one conversion in eight, and a start after idle takes a new range at the same edge. Inside a conversion start, range and the input move at random and must be ignored. rst_n falls three times, in a trial, while tracking and while done is high, and every output must then show the reset state and the next conversion, started after idle, must be right.
