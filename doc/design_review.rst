@@ -42,19 +42,19 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - moderate
      - In the extended range C7 and C5 of both halves sample vref and the rest of the low quarter vssa, which holds the comparator near 0.76 V in both ranges. Offset and noise benches run at 0.70 V and 0.82 V.
      - offset and noise benches at both common modes; model parameters per range
-     - done for the offset and noise benches; model parameters per range open
+     - done: the offset and noise benches run at 0.70 V and 0.82 V, and the model bench interpolates both at each range's own top-plate common mode (0.753 V normal, 0.762 V extended at typical)
    * - R6
      - The rising clk edge both captured the decision and reset the comparator, so every decision could read as the reset value.
      - moderate
      - An SR latch holds comp while the comparator resets, and clkc falls 2 ns to 4 ns after the capturing edge.
      - phases delay bench at the corners and crossings; whole-converter run with the logic clock 2 ns late at fast_hot; flow hold slack on comp
-     - partly done: SR latch and phases delay bench at the corners and crossings; skewed-clock run and flow hold slack open
+     - partly done: SR latch and phases delay bench at the corners and crossings; the flow's hold slack on comp is 1.851 ns at the slow and 1.874 ns at the fast Liberty corner with only the 2 ns margin as minimum input delay (`signoff sim signoff/plumsar.toml flow --corner typical`); the skewed-clock run is open
    * - R7
      - $dist_normal works in integers, so a 0.3 mV sigma rounded to zero and the model's SNDR read 1.5 to 3 dB high.
      - moderate
      - Noise is drawn from seeded integers and scaled, with separate seeds for comparator and kT/C noise.
      - model unit test of the noise draw
-     - open: the model is not built yet
+     - done: a sigma of 0.3 mV draws 0.300 mV rms, and on the 511/512 transition about half of 4,000 conversions go up, about 84 % at one sigma above it and all with sigma 0 (`make model-test`); planting the integer rounding fails the test
    * - R8
      - .noise of a dynamic comparator has no valid operating point in the integration phase.
      - moderate
@@ -148,7 +148,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - The fault that moves a model figure is a slip in a drawn block's schematic and layout script alike, or in a block that stays schematic and feeds the model.
      - [[fault]] entry on a model row
-     - open: the model is not built yet
+     - done: tests/faults/c7_unit_on_vsub.patch leaves one C7 unit of each half on vsub in the schematic and the layout script alike; LVS still matches and dnl_normal reads +1.06 LSB against ±0.7 (typical, no mismatch, by hand on a patched copy); the [[fault]] entry names dnl_normal
    * - R21
      - LVS compares merged capacitance within 1 %, so one C8 unit on the C7 strip still matches, and a DAC filled in bit order passes every check of signoff.
      - moderate
