@@ -1,0 +1,103 @@
+# plumsar datasheet
+
+plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for the digital controller of a DC/DC converter. It samples on the bottom plates of a binary capacitor DAC and decides with a double-tail comparator. The range pin selects ±0.9 V (normal) or ±1.2 V (extended) differential full scale from one 0.9 V reference. In the extended range only three quarters of the DAC sample the input.
+
+Every figure below names its view and its run. "Check run" is `.ci/run` on a clean clone of commit 314ea3d (8 cores, SIGNOFF OPEN with every transistor row met). Transistor figures simulate the drawn cdac and comparator from their extracted layouts, with the other blocks and the top level as schematics with estimated wire loads. Model figures come from the real-number model, whose DAC weights, comparator offset and noise are simulated on the extracted blocks in the same run.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | input | differential input, common mode 0.6 V ± 0.05 V |
+| vref | input | 0.9 V reference; the negative reference is vssa |
+| vdda, vssa | supply | analog supply |
+| vddd, vssd | supply | digital supply, logic only |
+| clk | input | 16 MHz, duty cycle 45 % to 55 % |
+| rst_n | input | asynchronous reset, active low |
+| start | input | conversion request, taken at a rising clk edge |
+| range | input | 0 normal, 1 extended; taken with start |
+| data[9:0] | output | result in offset binary, valid from done until the next done |
+| done | output | high for one clk cycle per result |
+
+The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - vinn. The LSB is 1.758 mV in the normal range and 2.344 mV in the extended range.
+
+## Timing
+
+A conversion takes 16 clk cycles. With start held high the converter runs back to back at 1 MS/s.
+
+```
+cycle    | 0 | 1 | 2 | 3 | 4 | 5 | 6 | ... | 14 | 15 | 0 (next)
+clk      _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_
+start    ‾‾‾\_________________________ ... ______________   taken at the edge that begins cycle 0
+tracking ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______ ... _______/‾‾‾‾‾‾   top plates released on the falling edge in cycle 4
+trials                        | b9 | b8 ... | b0 |         one bit a cycle, decided while clk is low
+done     _____________________________ ... ______/‾‾\___   data[9:0] loaded at the start of cycle 15
+```
+
+The latency from the sampling instant to done is 10.5 cycles, 656.2 ns (check run, function deck). range is taken with start and holds for that conversion.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| vdda, vddd | 1.7 V to 1.9 V |
+| vref | 0.9 V |
+| temperature | -40 C to 125 C |
+| clk | 16 MHz |
+| input common mode | 0.55 V to 0.65 V |
+
+The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low).
+
+## Results
+
+| row | limit | typical | slow_cold | fast_hot | view and run |
+|---|---|---|---|---|---|
+| function, six conversions in both ranges | ±4 LSB | errors 0, 0, 0, +1, 0, 0 | | | transistors, check run |
+| dc_normal, four DC inputs | ±4 LSB | -1 to 0 | -1 to +1 | -1 to 0 | transistors, check run |
+| dc_extended, four DC inputs | ±4 LSB | 0 | -1 to 0 | -1 to 0 | transistors, check run |
+| ripple_normal, 50 mVpp at 4.7 MHz on vddd | ±2 LSB | 0 | 0 | 0 | transistors, check run |
+| ripple_extended | ±2 LSB | 0 | 0 | 0 | transistors, check run |
+| power | 500 uW | 61.6 uW | | | transistors, check run |
+| comparator offset, sigma of 30 samples | 4 mV | 1.19 mV | | | extracted comparator, check run |
+| comparator noise | 0.5 mV rms | 0.111 mV | 0.090 mV | 0.142 mV | extracted comparator, estimate from .noise, check run |
+| cdac DNL, 5 samples | ±0.7 LSB | -0.184 to +0.144 | -0.173 to +0.127 | -0.195 to +0.172 | extracted DAC, `signoff run signoff/cdac.toml` |
+| DNL, normal range, 5 samples | ±0.7 LSB | -0.184 to +0.145 | -0.172 to +0.127 | -0.193 to +0.174 | model, `signoff sim signoff/plumsar.toml model` |
+| DNL, extended range, 5 samples | ±0.7 LSB | -0.184 to +0.145 | -0.172 to +0.127 | -0.195 to +0.172 | model, same runs |
+| SNDR, normal range, -1 dBFS at 489.99 kHz | 56 dB | 60.47 to 60.70 dB | 60.60 to 60.75 dB | 60.29 to 60.57 dB | model, same runs |
+| SNDR, extended range | 56 dB | 60.49 to 60.68 dB | 60.60 to 60.75 dB | 60.32 to 60.49 dB | model, same runs |
+| logic bench | 0 failures in at least 1024 conversions | 0 in 2,065 | | | RTL around the model, `signoff sim signoff/plumsar.toml logic` |
+| unknown outputs after reset | 0 | 0 | | | synthesised netlist, same run |
+| setup slack of the routed logic, 5 % derate | 0 ns | | 0.183 ns (ss_n40C_1v60) | 2.573 ns (ff_n40C_1v95) | OpenROAD, `signoff sim signoff/plumsar.toml flow` |
+| hold slack | 0 ns | | 0.461 ns | 0.210 ns | same run |
+| routing DRC and antenna violations | 0 | 0 | | | same run |
+
+The agreement of the model with the transistors on the dc inputs is not measured yet, and the rows still open are listed in signoff/pending.
+
+## Power
+
+| supply | typical |
+|---|---|
+| vdda | 43.1 uW |
+| vddd | 14.9 uW |
+| vref | 3.6 uW |
+| total | 61.6 uW |
+
+Power is averaged over five conversions at 1 MS/s, after the first (check run, function deck). The comparator alone takes 25.3 uW at typical, 18.5 uW at slow_cold and 39.2 uW at fast_hot at 10 decisions a microsecond (offset bench, check run).
+
+## Area
+
+| block | size | area |
+|---|---|---|
+| cdac, drawn | 171.2 um by 94.3 um | 16,154 um² |
+| comparator, drawn | 58.5 um by 37.4 um | 2,188 um² |
+| sar_logic, routed by the stock flow | 71.6 um by 71.6 um die at 30 % utilisation | 5,127 um² |
+
+The switches, the clock phases and the top level are not drawn yet, so no macro area is given.
+
+![cdac layout](cdac_layout.png)
+
+![comparator layout](comparator_layout.png)
+
+## Figure of merit
+
+The Walden figure of merit is P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB. With 61.6 uW from the transistors at typical and the lowest model SNDR at typical, 60.47 dB in the normal range (ENOB 9.75), it is 61.6 uW / (862 × 1 MS/s) = 71 fJ per conversion step. The two figures come from different views and runs: power from the check run on transistors, SNDR from the model.
