@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance flow logic test unit model-test logic-test rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance linearity flow logic test unit model-test logic-test rtl-test gate-test signoff clean
 
 all: demo
 
@@ -114,13 +114,26 @@ tolerance: netlists
 	tclsh scripts/tolerance_table.tcl --root $(TOLERANCE) --out doc/tolerance.md \
 	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $$(nproc) cores"
 
+# DNL, INL and a long spectrum of each range on the model at typical, outside CI,
+# with doc/linearity.md and its plots. The plots need matplotlib, for instance
+# make linearity PLOT_PYTHON=/tmp/plotenv/bin/python
+LINEARITY   := $(BUILD)/linearity
+PLOT_PYTHON ?= python3
+linearity: netlists layout
+	@mkdir -p $(BUILD)
+	signoff sim benches/linearity.toml linearity --corner typical --samples 0 -j 1 --out $(LINEARITY) \
+	  > $(BUILD)/linearity.log 2>&1 || { tail -20 $(BUILD)/linearity.log; exit 1; }
+	label="make linearity at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl benches scripts cells spice || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), typical, nominal devices, model with the extracted cdac and comparator"; \
+	tclsh scripts/linearity_table.tcl --run $(LINEARITY)/spec/linearity/typical --out doc/linearity.md --label "$$label" && \
+	$(PLOT_PYTHON) scripts/linearity_png.py $(LINEARITY)/spec/linearity/typical doc "$$label"
+
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff
 
 unit: layout
 	tclsh tests/all.tcl
 
-# the model's own tests, also part of unit: its noise and parameter file in Icarus, DNL and SNDR
+# the model's own tests, also part of unit: its noise and parameter file in Icarus, DNL, INL and the spectrum figures
 model-test:
 	tclsh tests/all.tcl 'model*.test'
 
