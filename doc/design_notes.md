@@ -204,6 +204,15 @@ The model leaves out the comparator's input capacitance, which is not part of th
 
 The worst code is not the missing one. Codes 127, 383, 639 and 895 fall to -0.93 LSB, but the carries into C8 and C9 now see a lower sum one unit short, so codes 255 and 767 widen to +1.06 LSB and 511 to +0.98 LSB. The [[fault]] entry of signoff/plumsar.toml names dnl_normal, and dnl_extended and both 56 dB SNDR rows fail as well. tests/cdac_placement.test fails 3 of its 10 cases on the patched copy, because they start from the built array, whose C7 groups now hold 127 units and whose top plates each reach vsub through one unit. It passes all 10 on the clean tree.
 
+**Linearity over every code.** `make linearity` runs benches/linearity.toml, a configuration of its own outside CI, as `signoff sim benches/linearity.toml linearity --corner typical --samples 0 -j 1`. Its command bench, scripts/linearity.tcl, makes the model bench's block simulations on nominal devices and then runs both testbenches in each range: every transition level with the noise off, and 32768 samples of a -1 dBFS sine of 16057 cycles (490.02 kHz) with the noise on and the seeds of the model bench's nominal run. scripts/model_figures.tcl gives the DNL, the INL against the endpoint line through T(1) and T(1023), and from the unwindowed FFT the SNDR, SNR, THD of harmonics 2 to 5, SFDR and ENOB. scripts/linearity_table.tcl writes doc/linearity.md, and scripts/linearity_png.py draws doc/linearity_static.png and doc/linearity_spectrum.png with matplotlib from the interpreter in PLOT_PYTHON. The run of commit 2f48cb5 (model view, extracted cdac and comparator) took 127 CPU s:
+
+| range | worst DNL | worst INL | SNDR | SNR | THD | SFDR | ENOB |
+|---|---|---|---|---|---|---|---|
+| normal | +0.119 LSB at code 271 | +0.128 LSB at code 504 | 60.62 dB | 60.63 dB | -86.69 dBc | 84.05 dBc | 9.78 bits |
+| extended | +0.119 LSB at code 975 | +0.127 LSB at code 504 | 60.62 dB | 60.63 dB | -86.66 dBc | 84.76 dBc | 9.78 bits |
+
+The INL climbs to its peak just below mid-scale and falls to about -0.09 LSB at code 519 just above it, with the sawtooth of the small groups on top. SNR and SNDR differ by 0.01 dB, so the noise, not the distortion, sets the dynamic figures. The largest spur lies at 479.3 kHz in both ranges, at no harmonic up to the 39th.
+
 ## Logic bench
 
 The `logic` bench of signoff/plumsar.toml (scripts/logic_bench.tcl, also `make logic`) runs two testbenches in Icarus. benches/logic/conversions_tb.sv runs the unchanged RTL inside plumsar_model with tests/cases/model_ideal.params and both noise sources off, so every code is decided exactly. It converts every code of both ranges once, each input placed mid-code, in one shuffled list, so the range changes between most conversions, then inputs of 1, 1.01, 1.25 and 2 times full scale both ways in both ranges, which must clip at 0 and 1023. start is held for back-to-back conversions, with idle gaps of one to three cycles before about one conversion in eight, and a start after idle takes a new range at the same edge. Inside a conversion start, range and the input move at random and must be ignored. rst_n falls three times, in a trial, while tracking and while done is high, and every output must then show the reset state and the next conversion, started after idle, must be right.
