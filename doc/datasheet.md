@@ -73,6 +73,14 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C,
 
 The agreement of the model with the transistors on the dc inputs is not measured yet, and the rows still open are listed in signoff/pending.
 
+## Linearity and spectrum
+
+Over every code at typical with nominal devices, noise off, the model gives a worst DNL of +0.119 LSB and a worst INL of +0.128 LSB (endpoint fit) in both ranges. A 32,768-point record of a -1 dBFS sine at 490.02 kHz, noise on, gives 60.62 dB SNDR, 60.63 dB SNR, 84.1 dBc SFDR (normal) and 84.8 dBc (extended), and 9.78 bits ENOB in both ranges (`make linearity` at commit 2f48cb5, doc/linearity.md). The weight errors of the small groups come back in every block of codes, so the DNL pattern repeats, and the INL steps at the major carry at code 512.
+
+![DNL and INL of both ranges](linearity_static.png)
+
+![spectrum of both ranges](linearity_spectrum.png)
+
 ## Power
 
 | supply | typical |
