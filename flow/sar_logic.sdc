@@ -26,10 +26,10 @@ set_input_delay -max [expr {$period / 5}] -clock clk $controls
 set_input_delay -min 0 -clock clk $controls
 set_input_transition 0.5 [all_inputs]
 
-# Selects to the phases buffers
+# Selects to the switch drivers
 # A trial gives 28 ns to the DAC and 31 ns to the decision, so the selects must
-# reach the phases inputs 59 ns before the next edge. The phases buffers and the
-# switch drivers come out of the DAC's 28 ns, about nine of the 3 ns time
+# reach the bitswitch drivers, and cmp_en the phases block, 59 ns before the next
+# edge. The drivers come out of the DAC's 28 ns, about nine of the 3 ns time
 # constants the bitswitch budget allows, where a trial needs eight. trkt leaves
 # on the falling edge and has the same budget from that edge.
 set selects [get_ports {s[*] up[*] un[*] cmp_en}]
