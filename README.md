@@ -21,6 +21,8 @@ Figures come from transistor-level simulation at the corners typical (tt, 1.8 V,
 
 The transistor rows of the table come from one full sign-off run, `.ci/run` on a clean clone of commit 314ea3d (8 cores, 80 minutes), which ended SIGNOFF OPEN with every one of its transistor rows met. The model, flow and logic rows were built after that commit and come from the `signoff sim` runs that each line names. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
+doc/datasheet.md gives every row per corner with its view and run, power by supply, the areas of the drawn blocks, the linearity and spectrum plots and the figure of merit.
+
 | row of the specification | limit | result | status |
 |---|---|---|---|
 | function_typical: whole converter, 6 conversions in both ranges | ±4 LSB | errors 0, 0, 0, +1, 0 and 0 LSB at typical | met |
@@ -96,4 +98,4 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 | scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | design review, design notes, crossings and tolerance tables, layout pictures |
+| doc/ | datasheet, design review, design notes, crossings, tolerance and linearity tables, layout and linearity pictures |
