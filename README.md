@@ -19,14 +19,14 @@ The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter
 
 Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". The specification's rows that are not met, and the parts not built yet, are listed in signoff/pending, which CI prints.
 
-The transistor rows of the table come from one full sign-off run, `.ci/run` on a clean clone of commit 314ea3d (8 cores, 80 minutes), which ended SIGNOFF OPEN with every one of its transistor rows met. The model, flow and logic rows were built after that commit and come from the `signoff sim` runs that each line names. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of one full sign-off run, `.ci/run` on a clean clone of commit 40eeb95 with an empty HOME (8 cores, 88 minutes), which ended SIGNOFF OPEN with every row met except the two agreement rows, which are pending. An earlier check run of 314ea3d gave the same converter codes. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
 doc/datasheet.md gives every row per corner with its view and run, power by supply, the areas of the drawn blocks, the linearity and spectrum plots and the figure of merit.
 
 | row of the specification | limit | result | status |
 |---|---|---|---|
 | function_typical: whole converter, 6 conversions in both ranges | ±4 LSB | errors 0, 0, 0, +1, 0 and 0 LSB at typical | met |
-| power at 1 MS/s, logic and reference included | 500 uW | 61.6 uW at typical: vdda 43.1 uW, vddd 14.9 uW, vref 3.6 uW | met |
+| power at 1 MS/s, logic and reference included | 500 uW | 61.6 uW at typical: vdda 43.0 uW, vddd 14.9 uW, vref 3.6 uW | met |
 | dc_normal: four DC inputs | ±4 LSB | -1 to 0 LSB at typical and fast_hot, -1 to +1 at slow_cold | met |
 | dc_extended: four DC inputs | ±4 LSB | 0 LSB at typical, -1 to 0 at slow_cold and fast_hot | met |
 | ripple_normal: 50 mVpp at 4.7 MHz on vddd, 8 conversions against the quiet code | ±2 LSB | 0 LSB at every corner (512 nine times) | met |
@@ -34,20 +34,20 @@ doc/datasheet.md gives every row per corner with its view and run, power by supp
 | comparator_offset, sigma, extracted | 4 mV | 1.19 mV at typical over 30 samples | met |
 | comparator_noise, extracted, estimate from .noise | 0.5 mV rms | 0.142 mV at fast_hot, 0.111 mV at typical, 0.090 mV at slow_cold (worst of the two common modes) | met |
 | cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |
-| dnl_normal, dnl_extended: DNL on the model, 5 mismatch samples at each corner | ±0.7 LSB | -0.195 to +0.174 LSB (`signoff sim signoff/plumsar.toml model --corner typical,slow_cold,fast_hot`) | met |
-| sndr_normal, sndr_extended: -1 dBFS at 489.99 kHz on the model, 5 samples at each corner | 56 dB | 60.29 to 60.75 dB, same runs | met |
-| flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.183 ns at ss_n40C_1v60, 2.573 ns at ff_n40C_1v95 (`signoff sim signoff/plumsar.toml flow --corner typical`) | met |
-| flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns, same run | met |
-| flow_violations: routing DRC and antenna | 0 | 0, same run | met |
-| logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions (`signoff sim signoff/plumsar.toml logic --corner typical`) | met |
-| logic_reset: unknown output bits of the synthesised netlist after reset | 0 | 0, same run | met |
+| dnl_normal, dnl_extended: DNL on the model, 5 mismatch samples at each corner | ±0.7 LSB | -0.195 to +0.174 LSB | met |
+| sndr_normal, sndr_extended: -1 dBFS at 489.99 kHz on the model, 5 samples at each corner | 56 dB | 60.29 to 60.75 dB | met |
+| flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.183 ns at ss_n40C_1v60, 2.573 ns at ff_n40C_1v95 | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns | met |
+| flow_violations: routing DRC and antenna | 0 | 0 | met |
+| logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions | met |
+| logic_reset: unknown output bits of the synthesised netlist after reset | 0 | 0 | met |
 | agreement_normal, agreement_extended: model code less transistor code | ±1 LSB | the dc bench does not run the model yet | open |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.66 ns apart and settle with time constants under 0.82 ns, the top plates settle in 89 ns of the tracking time, and clkc falls 2.4 to 3.65 ns after the capturing clk edge (check run above). doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
 
 In each model run the model takes its DAC weights, comparator offset and noise from simulations of the extracted cdac and comparator at the run's own corner and sample (doc/design_notes.md, Real-number model).
 
-Other figures from the check run: the latency from the sampling instant to done is 656.2 ns (10.5 cycles). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical. The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png). A whole-converter conversion costs about 290 CPU s at the tested tolerance, so the sign-off takes about 546 CPU minutes, more than a 2-core machine can give in CI's 120 minutes (signoff/pending).
+Other figures from the check run: the latency from the sampling instant to done is 656.2 ns (10.5 cycles). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical. The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png). A whole-converter conversion costs about 290 CPU s at the tested tolerance, so the sign-off takes about 590 CPU minutes, more than a 2-core machine can give in CI's 120 minutes (signoff/pending).
 
 ## Use
 

@@ -51,6 +51,8 @@ An earlier check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, eve
 
 The check run for this (`.ci/run` on a clean clone of commit 314ea3d with an empty HOME, 8 cores, `signoff run signoff/plumsar.toml -j 48`) passed in 80 minutes with SIGNOFF OPEN, using 546 CPU minutes in all (user and system time of the whole run). Its peak memory was 19.0 GB of 24.1 GB, in the first minutes, when all 44 runs of the sign-off had started at once. The flow and model work of two helper jobs ran beside it for its first 15 minutes and is counted in that figure, though not in the CPU minutes. Every whole-converter run printed its cpu_s, which read 1.5 to 1.7 times its CPU time with the cores shared: 3,133 s for the function deck, 3,775 to 3,880 s for the dc decks and 3,995 to 4,263 s for the ripple decks. From ps, the function deck took about 30 CPU minutes and each ripple deck about 47 (about 310 CPU s a conversion at slow_cold). On a 2-core machine the same run would need over four and a half hours.
 
+The check run of 40eeb95, which adds the model, flow and logic benches and two more planted faults, passed in 88 minutes with SIGNOFF OPEN (only the two agreement rows open) and used 587 CPU minutes. Its peak memory of 20.3 GB includes one more whole-converter simulation that ran beside it. The model runs took 79 to 85 CPU s each and the three faults 160 s in all. Its converter codes are those of the run of 314ea3d. Its power read 61.625 uW against 61.644 uW, and the synthesised logic netlists of the two clones differ in which buffers drive which selects; the cause of that difference in synthesis was not looked into.
+
 ## Drawn capacitor DAC
 
 scripts/cdac_layout.tcl draws the array in Magic (`make layout`). Each half is 32 columns of 32 units on a 2.48 um pitch. C9 takes columns 0 to 7 and 24 to 31, C8 8 to 11 and 20 to 23, C7 12, 13, 18 and 19, C6 14 and 17, C5 16, and column 15 holds, from the bottom, C0, C2, C4, C3, C1 and the terminating unit. C0, C2 and C4 leave downward in metal2 and C3, C1 and the terminating unit upward. The ring dummies tie to vsub, except the two in line with the mixed column, which carry the C0 and terminating-unit strips and are listed on those nets in the schematic. The array is 171.2 um by 94.3 um (16,154 um²). `signoff run signoff/cdac.toml` passes DRC in Magic and KLayout, LVS (2312 devices, 11 bottom-plate nets a half) and cdac_dnl in about 50 s.
