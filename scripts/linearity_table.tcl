@@ -1,6 +1,8 @@
 # doc/linearity.md from the figures of a linearity bench run
 # Usage: tclsh scripts/linearity_table.tcl --run DIR --out FILE --label TEXT
 
+source [file join [file dirname [file normalize [info script]]] model_params.tcl]
+
 namespace eval linearity_table {
     variable names {
         dnl_normal_lsb dnl_normal_code inl_normal_lsb inl_normal_code
@@ -14,23 +16,10 @@ namespace eval linearity_table {
 # Every figure of the bench once, as "name = number"
 proc linearity_table::read_figures {path} {
     variable names
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [model_params::read_text $path]
     set figures {}
     foreach name $names {
-        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*$" $text]
-        if {[llength $found] != 2} {
-            error "$path has [expr {[llength $found] / 2}] lines of $name, not one"
-        }
-        set number [lindex $found 1]
-        if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
-            error "$name in $path is not a number: '$number'"
-        }
-        dict set figures $name $number
+        dict set figures $name [model_params::value $text $name $path]
     }
     return $figures
 }
