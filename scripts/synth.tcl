@@ -40,6 +40,11 @@ yosys opt_clean -purge
 # Outputs that share one driver (most of s in tracking) each get a buffer,
 # because a SPICE subcircuit cannot short two of its own ports.
 yosys splitnets -ports
+# The new bit wires are ordered by their internal names' indices, which
+# depended on the folder of the checkout, so which output drove which port
+# buffer changed from one clone to another. Sorted by name, every clone
+# gives the same netlist.
+yosys sort
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean -purge
 yosys insbuf -buf sky130_fd_sc_hd__buf_1 A X
