@@ -55,7 +55,7 @@ proc logic_bench::compile {vvp args} {
 proc logic_bench::conversions {work params} {
     variable root
     set vvp [file join $work conversions.vvp]
-    compile $vvp [file join $root benches logic conversions_tb.sv] \
+    compile $vvp -I[file join $root benches model] [file join $root benches logic conversions_tb.sv] \
         [file join $root rtl plumsar_model.sv] [file join $root rtl sar_logic.sv]
     set text [simulate $vvp [file join $work conversions.log] +model_params=$params]
     return [list [figure $text failures] [figure $text checks]]

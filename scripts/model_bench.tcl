@@ -12,12 +12,12 @@ namespace eval model_bench {
     variable cycles 2007
 }
 
-proc model_bench::compile {run} {
+proc model_bench::compile {run {benches {transitions record}}} {
     variable root
-    foreach bench {transitions record} {
+    foreach bench $benches {
         set sources [list [file join $root benches model ${bench}_tb.sv] \
             [file join $root rtl plumsar_model.sv] [file join $root rtl sar_logic.sv]]
-        if {[catch {exec iverilog -g2012 -Wno-timescale -o [file join $run $bench.vvp] {*}$sources 2>@1} message]} {
+        if {[catch {exec iverilog -g2012 -Wno-timescale -I[file join $root benches model] -o [file join $run $bench.vvp] {*}$sources 2>@1} message]} {
             error "iverilog failed on the $bench bench: $message"
         }
     }

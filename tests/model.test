@@ -11,7 +11,7 @@ file mkdir $scratch
 configure -tmpdir $scratch
 
 set bench [file join $scratch model_tb.vvp]
-exec iverilog -g2012 -Wno-timescale -o $bench [file join $root tests rtl plumsar_model_tb.sv] \
+exec iverilog -g2012 -Wno-timescale -I[file join $root benches model] -o $bench [file join $root tests rtl plumsar_model_tb.sv] \
     [file join $root rtl plumsar_model.sv] [file join $root rtl sar_logic.sv]
 
 proc run {params args} {

@@ -3,21 +3,9 @@
 
 module conversions_tb;
 
-  localparam real PERIOD = 62.5;
-  localparam real COMMON = 0.6;
-
-  real        vinp = COMMON;
-  real        vinn = COMMON;
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       start = 1'b0;
-  logic       range = 1'b0;
-  logic [9:0] data;
-  logic       done;
+  `include "model_pins.svh"
 
   plumsar_model #(.COMPARATOR_NOISE(1'b0), .SAMPLING_NOISE(1'b0)) model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
 
   // Random numbers
   int unsigned lcg = 32'd20250307;

@@ -3,22 +3,11 @@
 
 module record_tb;
 
-  localparam real PERIOD = 62.5;
-  localparam real COMMON = 0.6;
+  `include "model_pins.svh"
+
   localparam real PI = 3.14159265358979323846;
 
-  real        vinp = COMMON;
-  real        vinn = COMMON;
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       start = 1'b0;
-  logic       range = 1'b0;
-  logic [9:0] data;
-  logic       done;
-
   plumsar_model model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
 
   // Input
   // The sine is updated at every falling clk edge, which includes each

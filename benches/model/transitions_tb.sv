@@ -3,23 +3,12 @@
 
 module transitions_tb;
 
-  localparam real PERIOD = 62.5;
-  localparam real COMMON = 0.6;
+  `include "model_pins.svh"
+
   // Bisection stops when a level is known to this share of an LSB
   localparam real RESOLUTION = 2.0e-3;
 
-  real        vinp = COMMON;
-  real        vinn = COMMON;
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       start = 1'b0;
-  logic       range = 1'b0;
-  logic [9:0] data;
-  logic       done;
-
   plumsar_model #(.COMPARATOR_NOISE(1'b0), .SAMPLING_NOISE(1'b0)) model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
 
   // The input is set while the next conversion tracks, so each done returns
   // the code of the input set before it.

@@ -3,22 +3,10 @@
 
 module plumsar_model_tb;
 
-  localparam real PERIOD = 62.5;
-  localparam real COMMON = 0.6;
-
-  real        vinp = COMMON;
-  real        vinn = COMMON;
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       start = 1'b0;
-  logic       range = 1'b0;
-  logic [9:0] data;
-  logic       done;
+  `include "model_pins.svh"
 
   // Comparator noise alone, so the spread around a transition is the comparator's
   plumsar_model #(.COMPARATOR_NOISE(1'b1), .SAMPLING_NOISE(1'b0)) model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
 
   // Draws
   task automatic report_draws(int count, real sigma);
