@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 source [file join [file dirname [info script]] .. scripts flow.tcl]
-set cases [file join [file dirname [info script]] cases]
+set cases [file join [file dirname [info script]] fixtures]
 set script [file join [file dirname [info script]] .. scripts flow.tcl]
 
 proc case {name} {
