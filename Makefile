@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance linearity flow logic test unit model-test logic-test rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance linearity skew flow logic test unit model-test logic-test rtl-test gate-test signoff clean
 
 all: demo
 
@@ -126,6 +126,17 @@ linearity: netlists layout
 	label="make linearity at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl benches scripts cells spice || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), typical, nominal devices, model with the extracted cdac and comparator"; \
 	tclsh scripts/linearity_table.tcl --run $(LINEARITY)/spec/linearity/typical --out doc/linearity.md --label "$$label" && \
 	$(PLOT_PYTHON) scripts/linearity_png.py $(LINEARITY)/spec/linearity/typical doc "$$label"
+
+# the function deck at fast_hot with the logic clocked 2 ns behind the pin's clk, outside
+# CI: the delay's own deck, then one whole-converter simulation on one core
+SKEW := $(BUILD)/skew
+skew: netlists layout
+	tclsh scripts/skew_deck.tcl $(BUILD)/skew_deck
+	signoff sim benches/skew.toml skew_delay --corner fast_hot --samples 0 -j 1 --out $(SKEW)_delay \
+	  > $(BUILD)/skew_delay.log 2>&1 || { tail -20 $(BUILD)/skew_delay.log; exit 1; }
+	signoff sim benches/skew.toml skew --corner fast_hot --samples 0 -j 1 --out $(SKEW) \
+	  > $(BUILD)/skew.log 2>&1 || { tail -20 $(BUILD)/skew.log; exit 1; }
+	@cat $(BUILD)/skew_delay.log $(BUILD)/skew.log
 
 # own tests, then the sign-off
 test: unit rtl-test gate-test signoff

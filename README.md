@@ -62,6 +62,8 @@ Other figures from the check run: the latency from the sampling instant to done 
 | `make blocks` | the switch and clock benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |
 | `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
+| `make linearity` | DNL and INL over every code and a 32,768-point spectrum of each range on the model at typical, written to doc/linearity.md with its plots (outside CI; the plots need matplotlib in PLOT_PYTHON) |
+| `make skew` | the function deck at fast_hot with the logic clocked 2 ns behind the pin's clk, from a generated copy of the top level in build/skew_deck, and the delay's own deck (outside CI) |
 | `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow, printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
 | `make pictures` | the layout pictures in doc/ |
 
@@ -94,8 +96,8 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog, and plumsar_model, the real-number model that runs around it |
 | flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic |
-| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
+| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test, the clock skew deck and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
 | scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
-| tests/ | tcltest files, the RTL testbench, test inputs (tests/cases) and planted faults (tests/faults) |
+| tests/ | tcltest files, the RTL testbench, test inputs written here (tests/cases) and written by tools (tests/fixtures), and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review, design notes, crossings, tolerance and linearity tables, layout and linearity pictures |
