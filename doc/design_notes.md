@@ -92,9 +92,19 @@ With the extracted cdac the function deck gave codes 740, 1023, 3, 1021, 0 and 3
 
 Each line is one `signoff sim signoff/plumsar.toml offset` run without mismatch. kick_mv is the shift of the trip point at 0.82 V when the top plates sit behind the real unequal bottom-plate impedances (155 ohm for the vref branches, 111 ohm for the vssa branches) rather than equal ones, so it is the kick as the decision sees it. The first line comes from the old netlist pushed through the new bench, whose saturation check fails on it, so those runs were void and their figures serve only as a comparison.
 
-**Kickback is only a third smaller.** All of the gain came from the cascode. The rest is channel formation as the tail turns on, which a cascode cannot remove. Neutralisation capacitors were not tried.
+**Kickback is only a third smaller.** All of the gain came from the cascode. The rest is channel formation as the tail turns on, which a cascode cannot remove. Neutralisation capacitors were not tried. The design review's remedy for the kick (R15) was neutralisation or isolation of the pair's drains, and the cascode is that isolation; its tests are the offset bench with the real bottom-plate impedances (the kick_mv above) and the dc and ripple rows, which are met at every corner, and the agreement rows, which hold the model, which leaves the kick out, within 1 LSB of the transistors. The item was therefore taken off signoff/pending, with the kick at the decision at 0.59 to 0.64 mV on the extracted cell.
 
 **The first comparator layout was slow.** Its metal4 columns sat at the far right, giving 610 fF of wiring and an integration time of 3.7 to 5.1 ns. Columns near their pins and rows side by side brought the wiring to 330 fF. The extracted cell then decided in 4.80 ns at slow_cold against the 5 ns budget, so the latch and its input inverters were made twice as wide (M30 and M32 0.5 to 1 um, M17, M21, M19, M20, M23 and M24 1 to 2 um), which gives 4.24 ns.
+
+**The decision at ss 125 C stays 0.02 ns over its budget.** The architecture budgets the decision at 5 ns for 1 mV at slow_cold, where the extracted comparator takes 4.24 ns. make crossings found the slowest decision at ss, 125 C, 1.7 V instead: 5.02 ns (doc/crossings.md). The two layout steps above (wiring near the pins, then the latch twice as wide) were the first two attempts at it. In a deck of the offset bench's circuit at that crossing, the integration of the first stage takes 3.4 ns of the 5.02 ns (clki rises 0.32 ns after clkc, dp and dn cross half of vdda 3.40 ns later, and comp follows 1.29 ns after that), so the third attempt widened the current-limited tail M1 in the schematic and the layout script alike (the drawn cell passed DRC and LVS with `signoff run signoff/comparator.toml`). Each line below is `signoff sim signoff/plumsar.toml offset --samples 0` or `signoff sim benches/crossings.toml offset --samples 0` on the extracted cell, except the one marked:
+
+| tail M1 | decision fast_hot | kick fast_hot | decision slow_cold | kick slow_cold | decision ss 125 C | kick ss 125 C | noise fast_hot |
+|---|---|---|---|---|---|---|---|
+| W 1 um (kept) | 3.91 ns | 0.64 mV | 4.24 ns | 0.59 mV | 5.02 ns | 0.44 mV | 0.142 mV |
+| W 1.5 um | 3.19 ns | 0.98 mV | not run | not run | 4.15 ns | 0.69 mV | not run |
+| W 2 um | 2.81 ns | 1.31 mV | 3.75 ns | 0.95 mV | 3.77 ns (deck at the crossing, no kick search) | not run | 0.149 mV |
+
+The wider tail meets the budget but raises the kick at the decision by half at W 1.5 um and doubles it at W 2 um, and the kick is the error that the dc rows and the model's agreement see, while the decision has about 31 ns in each trial. W 1 um is kept, and the 5.02 ns stays in signoff/pending after three attempts.
 
 **Systematic offset from the layout.** Rows side by side left the dp/dn, lp/ln and lpb/lnb wiring about 1 fF unequal and gave 3.1 mV of offset without mismatch. The layout is now mirror-symmetric about one axis, and the offset without mismatch is -0.34 mV at typical, -0.27 mV at slow_cold and -0.41 mV at fast_hot.
 
@@ -138,6 +148,10 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Reset in Icarus.** rst_n driven to 0 at time zero makes no falling edge, so the flops never reset. The testbench starts rst_n at x.
 
+**The netlist depended on the folder of the checkout.** The same commit gave two logic netlists in two clones (61.625 and 61.644 uW of converter power in two check runs). Synthesised in four folders, it gave two different netlists, which differed only in which output port each of the buffers of s was fed from. Yosys's dumps after each step of scripts/synth.tcl were the same text up to `splitnets -ports`, which left the new bit wires in a different order; the order follows the internal indices of their names, and those depend on what was allocated before. A `sort` right after `splitnets -ports` gives the same netlist in all four folders (one of them six levels deep). Function is unchanged (`make gate-test`: 269,642 checks passed).
+
+**The converter's netlist of the logic stays with scripts/verilog_to_spice.tcl.** Yosys's own write_spice was tried on the synthesised netlist with Yosys 0.69. It takes each cell's pin order from the cell's module in the design, and no file of the kit gives the SPICE order: the kit's Verilog models put the output first and the supplies in another order (mux2_1 is X, A0, A1, S, VPWR, VGND, VPB, VNB against the SPICE subcircuit's A0 A1 S VGND VNB VPB VPWR X), and the Liberty views have no supply pins. It therefore needed blackbox modules written from the kit's SPICE library by a script of its own, the four supply pins of all 114 cells joined to new ports with `connect -port` one by one (the cell list passed to Tcl through a file, since `select -list` returns nothing there), and it then wrote the top module's instances with no .subckt line around them, its bit ports as s_0_ and the tie cell's open output as _NC0. Every step that the converter does had to be added back around write_spice, so the converter, which reads the kit's pin order from the same SPICE library and has its own tests (tests/verilog_to_spice.test), reads simpler and stays.
+
 **Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
 
 ## Logic flow
@@ -164,6 +178,8 @@ These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which 
 **The port buffers were delay cells.** The stock port buffering put sky130_fd_sc_hd__clkdlybuf4s15_1 on each of the 49 ports it buffered. Those cells are now kept out of the flow.
 
 **The conb_1 padding had no work to do.** The one tie cell drives up[10], and it landed between filler cells with or without the padding. The stock flow's KLayout DRC deck found no error in either GDS (`make drc` of the stock flow, run by hand). up[10] has no path to time, so the report lists it apart and the port check skips it.
+
+**The logic clocked 2 ns late (design review R6).** `make skew` runs the function deck at fast_hot with the logic's clock 2 ns behind the pin's clk, which still clocks the phases block and so the comparator. scripts/skew_deck.tcl writes copies of the top level, the bench and the function deck into build/skew_deck, where the logic takes its clock from clock_delay (benches/skew_clock.spice), and the product's top level stays as it is. clock_delay is an RC of 1 kohm and 2.76 pF and an ideal tanh buffer on vddd; benches/skew_delay.sp, run first by `make skew`, reads 2.0004 ns on both edges at fast_hot, and tests/skew_deck.test reads 1.00 ns through a lossless line of 1 ns and 2.00 ns through clock_delay. `make skew` at commit a3f74bc (extracted cdac and comparator, schematic top level, one simulation on one core with five others on the machine) converted all six inputs to their ideal codes, 740, 1023, 2, 1021, 0 and 367 (errors 0 LSB against the function row's ±4 LSB), with a latency of 656.2 ns, in 1,940 s of ngspice analysis time and 1.51 GB. At typical without the skew, the function row reads 0, 0, 0, +1, 0 and 0 LSB. The first deck of this run, on an unmerged branch, added a 0 V hook for the logic's clock to the top level and replaced it in the deck with a lossless line of 2 ns; it ran past 60 CPU minutes, about twice the function deck, and was stopped. The RC and buffer cost no more than the function deck.
 
 ## Real-number model
 
@@ -195,7 +211,7 @@ Every sample meets the specification's ±0.7 LSB and 56 dB, and the 59 dB stretc
 
 **Icarus spent most of its time in loops over the groups.** The first model summed the eleven groups in a function call per group at every decision, and a conversion took 1.6 to 1.9 ms. Tables of partial sums for groups 0 to 5 and 6 to 10 bring it to 0.6 ms, of which the RTL of sar_logic alone takes 0.4 ms.
 
-The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (see comparator_kickback in signoff/pending). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
+The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (Comparator, above). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
 
 **The planted model fault is one C7 unit a half on vsub.** Since every bench reads the extracted cdac, a slip in its schematic alone moves no model figure, so tests/faults/c7_unit_on_vsub.patch changes the schematic and scripts/cdac_layout.tcl alike. In each half the top unit of column 12 is cut from the C7 strip and joined to the ring, so C7 has 127 units and the unit hangs between the top plate and vsub. On a patched copy, after `make netlists layout`, `signoff run signoff/cdac.toml --only drc,lvs` still passes both (LVS matches uniquely), and `signoff sim signoff/plumsar.toml model --corner typical --samples 0` gives:
 
@@ -214,6 +230,23 @@ The worst code is not the missing one. Codes 127, 383, 639 and 895 fall to -0.93
 | extended | +0.119 LSB at code 975 | +0.127 LSB at code 504 | 60.62 dB | 60.63 dB | -86.66 dBc | 84.76 dBc | 9.78 bits |
 
 The INL climbs to its peak just below mid-scale and falls to about -0.09 LSB at code 519 just above it, with the sawtooth of the small groups on top. SNR and SNDR differ by 0.01 dB, so the noise, not the distortion, sets the dynamic figures. The largest spur lies at 479.3 kHz in both ranges, at no harmonic up to the 39th.
+
+**Agreement with the transistors on the dc inputs.** The `dc` bench of signoff/plumsar.toml is a command bench (scripts/dc_bench.tcl) that lists all five leaf cells, so it gets the extracted cdac and comparator and the other leaves' schematics. It writes benches/dc.sp around the run's header and netlist, converts the eight inputs on transistors in the deck's one run, and prints each code and its error as the deck bench did. It then makes the model bench's three block simulations at the same corner (the dac bench, the short offset search and the noise bench), writes model.params, and converts the Vd and range of each transistor record, read at its sampling instant, in benches/model/dc_tb.sv: both noise sources off, start held, and input and range changed while the converter tracks, as in the deck. agreement_normal_lsb and agreement_extended_lsb are the model's code less the transistor's for each input. There is still one whole-converter run a corner. tests/dc_bench.test converts the eight inputs on the ideal parameters to their ideal codes, returns to the normal range after an extended conversion, fails on a garbled or empty input file, and takes the agreement's sign both ways round.
+
+`signoff sim signoff/plumsar.toml dc --corner typical --samples 0` (working tree of 7428b76 before its synthesis sort, extracted cdac and comparator, schematic top level) met all four rows:
+
+| input | transistor code | model code | ideal code |
+|---|---|---|---|
+| -0.8713 V, normal | 15 | 16 | 16 |
+| -0.2537 V, normal | 367 | 367 | 367 |
+| 0.4012 V, normal | 740 | 740 | 740 |
+| 0.8873 V, normal | 1016 | 1016 | 1016 |
+| -1.183 V, extended | 7 | 7 | 7 |
+| -0.5561 V, extended | 274 | 274 | 274 |
+| 0.1877 V, extended | 592 | 591 | 592 |
+| 1.1609 V, extended | 1007 | 1007 | 1007 |
+
+The transistor run took 2,395 s (ngspice's analysis time, with six other simulations on the machine), and the block simulations and the model ended 46 s after it (file times in the run's folder). The two codes that differ sit 0.33 LSB and 0.09 LSB from a transition, which the model's offset of about -0.3 mV, the kick at the decision (about 0.6 mV, which the model leaves out) and the transistors' settling can each move. With the parameters of `signoff sim signoff/plumsar.toml model --corner slow_cold,fast_hot --samples 0` the model gives the same eight codes at slow_cold and fast_hot.
 
 ## Logic bench
 
