@@ -17,9 +17,9 @@ The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter
 
 ## Results
 
-Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". The specification's rows that are not met, and the parts not built yet, are listed in signoff/pending, which CI prints.
+Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". Every row of the specification is built and met in the check run below. signoff/pending, which CI prints, holds the plan's figures that are still missed: the simulation run time and the decision time at one crossing.
 
-The table gives the figures of one full sign-off run, `.ci/run` on a clean clone of commit 40eeb95 with an empty HOME (8 cores, 88 minutes), which ended SIGNOFF OPEN with every row met except the two agreement rows, which are pending. An earlier check run of 314ea3d gave the same converter codes. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of one full sign-off run, `.ci/run` on a clean clone of commit a8c9c39 with an empty HOME and the shared documents beside it (8 cores, 77 minutes), which ended SIGNOFF PASS for cdac, the comparator and plumsar, with all 31 rows met and the three planted faults caught. The check runs of 314ea3d and 40eeb95 gave the same converter codes. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
 doc/datasheet.md gives every row per corner with its view and run, power by supply, the areas of the drawn blocks, the linearity and spectrum plots and the figure of merit.
 
@@ -41,13 +41,13 @@ doc/datasheet.md gives every row per corner with its view and run, power by supp
 | flow_violations: routing DRC and antenna | 0 | 0 | met |
 | logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions | met |
 | logic_reset: unknown output bits of the synthesised netlist after reset | 0 | 0 | met |
-| agreement_normal, agreement_extended: model code less transistor code | ±1 LSB | the dc bench does not run the model yet | open |
+| agreement_normal, agreement_extended: model code less transistor code on the dc inputs, same run | ±1 LSB | 0 to +1 LSB at typical and fast_hot, -1 to +1 at slow_cold (normal); -1 to 0 at typical and 0 at fast_hot, -1 to +1 at slow_cold (extended) | met |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.66 ns apart and settle with time constants under 0.82 ns, the top plates settle in 89 ns of the tracking time, and clkc falls 2.4 to 3.65 ns after the capturing clk edge (check run above). doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
 
 In each model run the model takes its DAC weights, comparator offset and noise from simulations of the extracted cdac and comparator at the run's own corner and sample (doc/design_notes.md, Real-number model).
 
-Other figures from the check run: the latency from the sampling instant to done is 656.2 ns (10.5 cycles). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical. The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png). A whole-converter conversion costs about 290 CPU s at the tested tolerance, so the sign-off takes about 590 CPU minutes, more than a 2-core machine can give in CI's 120 minutes (signoff/pending).
+Other figures from the check run: the latency from the sampling instant to done is 656.2 ns (10.5 cycles). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical. The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png). A whole-converter conversion costs about 290 CPU s at the tested tolerance, so the sign-off took 529 CPU minutes in the check run, more than a 2-core machine can give in CI's 120 minutes (signoff/pending). `make skew` converts the function deck's six inputs to their ideal codes at fast_hot with the logic clocked 2 ns late (design notes, Logic flow).
 
 ## Use
 

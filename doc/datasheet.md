@@ -2,7 +2,7 @@
 
 plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for the digital controller of a DC/DC converter. It samples on the bottom plates of a binary capacitor DAC and decides with a double-tail comparator. The range pin selects ±0.9 V (normal) or ±1.2 V (extended) differential full scale from one 0.9 V reference. In the extended range only three quarters of the DAC sample the input.
 
-Every figure below names its view and its run. "Check run" is `.ci/run` on a clean clone of commit 40eeb95 (8 cores, SIGNOFF OPEN with every row met except the two agreement rows, which are pending). Transistor figures simulate the drawn cdac and comparator from their extracted layouts, with the other blocks and the top level as schematics with estimated wire loads. Model figures come from the real-number model, whose DAC weights, comparator offset and noise are simulated on the extracted blocks in the same run.
+Every figure below names its view and its run. "Check run" is `.ci/run` on a clean clone of commit a8c9c39 (8 cores, SIGNOFF PASS with all 31 rows met). Transistor figures simulate the drawn cdac and comparator from their extracted layouts, with the other blocks and the top level as schematics with estimated wire loads. Model figures come from the real-number model, whose DAC weights, comparator offset and noise are simulated on the extracted blocks in the same run.
 
 ## Pins
 
@@ -65,13 +65,15 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C,
 | DNL, extended range, 5 samples | ±0.7 LSB | -0.184 to +0.145 | -0.172 to +0.127 | -0.195 to +0.172 | model, check run |
 | SNDR, normal range, -1 dBFS at 489.99 kHz | 56 dB | 60.47 to 60.70 dB | 60.60 to 60.75 dB | 60.29 to 60.57 dB | model, check run |
 | SNDR, extended range | 56 dB | 60.49 to 60.68 dB | 60.60 to 60.75 dB | 60.32 to 60.49 dB | model, check run |
+| agreement, normal range: model code less transistor code on the four dc inputs | ±1 LSB | 0 to +1 | -1 to +1 | 0 to +1 | model against transistors, same run, check run |
+| agreement, extended range | ±1 LSB | -1 to 0 | -1 to +1 | 0 | model against transistors, same run, check run |
 | logic bench | 0 failures in at least 1024 conversions | 0 in 2,065 | | | RTL around the model, check run |
 | unknown outputs after reset | 0 | 0 | | | synthesised netlist, check run |
 | setup slack of the routed logic, 5 % derate | 0 ns | | 0.183 ns (ss_n40C_1v60) | 2.573 ns (ff_n40C_1v95) | OpenROAD, check run |
 | hold slack | 0 ns | | 0.461 ns | 0.210 ns | check run |
 | routing DRC and antenna violations | 0 | 0 | | | check run |
 
-The agreement of the model with the transistors on the dc inputs is not measured yet, and the rows still open are listed in signoff/pending.
+The model is judged against the transistors on the eight dc inputs in each corner's dc run, with its parameters simulated on the extracted blocks of that corner. The plan's figures still missed, the simulation run time and the decision time at the ss 125 C crossing, are listed in signoff/pending. `make skew` at a3f74bc converted the function deck's six inputs to their ideal codes at fast_hot with the logic's clock 2 ns behind the comparator's (transistors).
 
 ## Linearity and spectrum
 

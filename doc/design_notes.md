@@ -51,7 +51,11 @@ An earlier check run (`.ci/run` on a clean clone of commit 136769a, 8 cores, eve
 
 The check run for this (`.ci/run` on a clean clone of commit 314ea3d with an empty HOME, 8 cores, `signoff run signoff/plumsar.toml -j 48`) passed in 80 minutes with SIGNOFF OPEN, using 546 CPU minutes in all (user and system time of the whole run). Its peak memory was 19.0 GB of 24.1 GB, in the first minutes, when all 44 runs of the sign-off had started at once. The flow and model work of two helper jobs ran beside it for its first 15 minutes and is counted in that figure, though not in the CPU minutes. Every whole-converter run printed its cpu_s, which read 1.5 to 1.7 times its CPU time with the cores shared: 3,133 s for the function deck, 3,775 to 3,880 s for the dc decks and 3,995 to 4,263 s for the ripple decks. From ps, the function deck took about 30 CPU minutes and each ripple deck about 47 (about 310 CPU s a conversion at slow_cold). On a 2-core machine the same run would need over four and a half hours.
 
-The check run of 40eeb95, which adds the model, flow and logic benches and two more planted faults, passed in 88 minutes with SIGNOFF OPEN (only the two agreement rows open) and used 587 CPU minutes. Its peak memory of 20.3 GB includes one more whole-converter simulation that ran beside it. The model runs took 79 to 85 CPU s each and the three faults 160 s in all. Its converter codes are those of the run of 314ea3d. Its power read 61.625 uW against 61.644 uW, and the synthesised logic netlists of the two clones differ in which buffers drive which selects; the cause of that difference in synthesis was not looked into.
+The check run of 40eeb95, which adds the model, flow and logic benches and two more planted faults, passed in 88 minutes with SIGNOFF OPEN (only the two agreement rows open) and used 587 CPU minutes. Its peak memory of 20.3 GB includes one more whole-converter simulation that ran beside it. The model runs took 79 to 85 CPU s each and the three faults 160 s in all. Its converter codes are those of the run of 314ea3d. Its power read 61.625 uW against 61.644 uW, and the synthesised logic netlists of the two clones differ in which buffers drive which selects; the cause was the order of the bit wires after splitnets (SAR logic, below).
+
+The check run of a8c9c39, in which the dc bench runs the model as well and the synthesis sorts its bit wires, passed in 77 minutes with SIGNOFF PASS for cdac, the comparator and plumsar (all 31 rows met, three faults caught) and used 529 CPU minutes (user and system time of `.ci/run`). The shared documents sat beside the clone, so the lock check compared the project with them (2 of 2 passed). Its peak memory of 20.2 GB on the machine came 16 minutes in, while one whole-converter simulation of the release try (below) ran beside it. Its converter codes are those of the two earlier check runs, and its power reads 61.616 uW with the sorted netlist. The dc runs took 3,365 to 3,583 s of ngspice analysis time, with every run of the sign-off started at once.
+
+**The release bars, tried once.** `signoff run signoff/plumsar.toml --release -j 5` on a clean clone of 227ebb2, with the shared documents beside it, ended SIGNOFF FAIL after 2 h 54 min and 534 CPU minutes, with other simulations on the machine for most of that time. lock passed (2 of 2), the three planted faults were caught, and spec failed 29 of 31 items, on agreement_normal and agreement_extended, which that commit's dc deck did not print and which signoff/pending held open. Under --release an open item fails, which is the only difference from the check runs' SIGNOFF OPEN. The project's own items of signoff/pending (run time and the decision at ss 125 C) are not signoff's rows, and the release run did not judge them.
 
 ## Drawn capacitor DAC
 
@@ -246,7 +250,7 @@ The INL climbs to its peak just below mid-scale and falls to about -0.09 LSB at 
 | 0.1877 V, extended | 592 | 591 | 592 |
 | 1.1609 V, extended | 1007 | 1007 | 1007 |
 
-The transistor run took 2,395 s (ngspice's analysis time, with six other simulations on the machine), and the block simulations and the model ended 46 s after it (file times in the run's folder). The two codes that differ sit 0.33 LSB and 0.09 LSB from a transition, which the model's offset of about -0.3 mV, the kick at the decision (about 0.6 mV, which the model leaves out) and the transistors' settling can each move. With the parameters of `signoff sim signoff/plumsar.toml model --corner slow_cold,fast_hot --samples 0` the model gives the same eight codes at slow_cold and fast_hot.
+The transistor run took 2,395 s (ngspice's analysis time, with six other simulations on the machine), and the block simulations and the model ended 46 s after it (file times in the run's folder). The two codes that differ sit 0.33 LSB and 0.09 LSB from a transition, which the model's offset of about -0.3 mV, the kick at the decision (about 0.6 mV, which the model leaves out) and the transistors' settling can each move. With the parameters of `signoff sim signoff/plumsar.toml model --corner slow_cold,fast_hot --samples 0` the model gives the same eight codes at slow_cold and fast_hot. In the check run of a8c9c39 the model gave those codes at all three corners, and the transistors read 15, 367, 740, 1017, 6, 274, 592 and 1007 at slow_cold and 15, 367, 740, 1016, 7, 274, 591 and 1007 at fast_hot, so the agreement is -1 to +1 LSB at slow_cold and 0 to +1 LSB at fast_hot, inside the ±1 LSB of both rows.
 
 ## Logic bench
 
