@@ -237,7 +237,7 @@ The INL climbs to its peak just below mid-scale and falls to about -0.09 LSB at 
 
 **Agreement with the transistors on the dc inputs.** The `dc` bench of signoff/plumsar.toml is a command bench (scripts/dc_bench.tcl) that lists all five leaf cells, so it gets the extracted cdac and comparator and the other leaves' schematics. It writes benches/dc.sp around the run's header and netlist, converts the eight inputs on transistors in the deck's one run, and prints each code and its error as the deck bench did. It then makes the model bench's three block simulations at the same corner (the dac bench, the short offset search and the noise bench), writes model.params, and converts the Vd and range of each transistor record, read at its sampling instant, in benches/model/dc_tb.sv: both noise sources off, start held, and input and range changed while the converter tracks, as in the deck. agreement_normal_lsb and agreement_extended_lsb are the model's code less the transistor's for each input. There is still one whole-converter run a corner. tests/dc_bench.test converts the eight inputs on the ideal parameters to their ideal codes, returns to the normal range after an extended conversion, fails on a garbled or empty input file, and takes the agreement's sign both ways round.
 
-`signoff sim signoff/plumsar.toml dc --corner typical --samples 0` (working tree of 7428b76 before its synthesis sort, extracted cdac and comparator, schematic top level) met all four rows:
+`signoff sim signoff/plumsar.toml dc --corner typical --samples 0` (run while this change was made: the dc bench of 7428b76 on 227ebb2, with the logic netlist from before the synthesis sort; extracted cdac and comparator, schematic top level) met all four rows:
 
 | input | transistor code | model code | ideal code |
 |---|---|---|---|
