@@ -30,6 +30,20 @@ proc model_params::value {text name path} {
     return $number
 }
 
+# lines with each pair of changes made: a line, which must occur exactly once
+# (leading and trailing blanks aside), and the lines that replace it; source names
+# the file in the error
+proc model_params::replace_lines {lines changes source} {
+    foreach {line replacement} $changes {
+        set found [lsearch -all -exact [lmap text $lines {string trim $text}] $line]
+        if {[llength $found] != 1} {
+            error "$source holds [llength $found] lines '$line', not one"
+        }
+        set lines [lreplace $lines $found $found {*}[split $replacement "\n"]]
+    }
+    return $lines
+}
+
 # A deck of the project with the run's models and cells: its title, the header,
 # the netlist and the kit's standard cells, then its body. Each pair of changes is
 # a line of the body, which must occur exactly once, and the lines that replace it.
@@ -46,13 +60,7 @@ proc model_params::write_deck {bench path header netlist changes {control ""}} {
         }
         set body [concat [lrange $body 0 $start-1] [split $control "\n"] [list .end]]
     }
-    foreach {line replacement} $changes {
-        set found [lsearch -all -exact [lmap text $body {string trim $text}] $line]
-        if {[llength $found] != 1} {
-            error "$bench holds [llength $found] lines '$line', not one"
-        }
-        set body [lreplace $body $found $found {*}[split $replacement "\n"]]
-    }
+    set body [replace_lines $body $changes $bench]
     set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
     set channel [open $path w]

@@ -10,7 +10,8 @@ source [file join $root scripts skew_deck.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] skew_deck_[pid]]
 file mkdir $scratch
 configure -tmpdir $scratch
-file mkdir [file join $scratch generated] [file join $scratch runs]
+set runs [file join $scratch runs]
+file mkdir [file join $scratch generated] $runs
 
 proc lines_of {path} {
     split [model_params::read_text $path] "\n"
@@ -68,7 +69,6 @@ proc delays {element} {
     return $found
 }
 set run 0
-set runs [file join $scratch runs]
 
 test delay-known {a lossless line of 1 ns reads 1 ns on both edges} -body {
     delays ".subckt clock_delay clk clk_logic vddd vssd\ntline clk 0 clk_logic 0 z0=1meg td=1n\nrline clk_logic 0 1meg\n.ends clock_delay"
