@@ -33,17 +33,17 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
 layout: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds
 
-$(LAYOUT)/cdac.gds: scripts/cdac_layout.tcl
+$(LAYOUT)/cdac.gds: cells/cdac/cdac_layout.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/cdac.gds $(LAYOUT)/cdac.ext
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@test -s $(LAYOUT)/cdac.gds && test -s $(LAYOUT)/cdac.ext || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
-$(LAYOUT)/comparator.gds: scripts/comparator_layout.tcl
+$(LAYOUT)/comparator.gds: cells/comparator/comparator_layout.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/comparator.mag $(LAYOUT)/comparator.gds
 	LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath scripts/comparator_layout.tcl) < /dev/null > $(LAYOUT)/comparator.log 2>&1 \
+	  $(abspath cells/comparator/comparator_layout.tcl) < /dev/null > $(LAYOUT)/comparator.log 2>&1 \
 	  || { tail -20 $(LAYOUT)/comparator.log; exit 1; }
 	@test -s $@ || { echo "no comparator.gds"; exit 1; }
 

@@ -92,12 +92,12 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 
 | folder | contents |
 |---|---|
-| cells/ | xschem schematics of the leaf cells: cdac, bitswitch, topswitch, comparator, phases |
+| cells/ | one folder a leaf cell (cdac, bitswitch, topswitch, comparator, phases) with its xschem schematic and, for a drawn cell, its Magic layout script |
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog, and plumsar_model, the real-number model that runs around it |
 | flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic |
 | benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test, the clock skew deck and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
-| scripts/ | Magic layout scripts, Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
+| scripts/ | Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs written here (tests/cases) and written by tools (tests/fixtures), and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review, design notes, crossings, tolerance and linearity tables, layout and linearity pictures |

@@ -59,7 +59,7 @@ The check run of a8c9c39, in which the dc bench runs the model as well and the s
 
 ## Drawn capacitor DAC
 
-scripts/cdac_layout.tcl draws the array in Magic (`make layout`). Each half is 32 columns of 32 units on a 2.48 um pitch. C9 takes columns 0 to 7 and 24 to 31, C8 8 to 11 and 20 to 23, C7 12, 13, 18 and 19, C6 14 and 17, C5 16, and column 15 holds, from the bottom, C0, C2, C4, C3, C1 and the terminating unit. C0, C2 and C4 leave downward in metal2 and C3, C1 and the terminating unit upward. The ring dummies tie to vsub, except the two in line with the mixed column, which carry the C0 and terminating-unit strips and are listed on those nets in the schematic. The array is 171.2 um by 94.3 um (16,154 um²). `signoff run signoff/cdac.toml` passes DRC in Magic and KLayout, LVS (2312 devices, 11 bottom-plate nets a half) and cdac_dnl in about 50 s.
+cells/cdac/cdac_layout.tcl draws the array in Magic (`make layout`). Each half is 32 columns of 32 units on a 2.48 um pitch. C9 takes columns 0 to 7 and 24 to 31, C8 8 to 11 and 20 to 23, C7 12, 13, 18 and 19, C6 14 and 17, C5 16, and column 15 holds, from the bottom, C0, C2, C4, C3, C1 and the terminating unit. C0, C2 and C4 leave downward in metal2 and C3, C1 and the terminating unit upward. The ring dummies tie to vsub, except the two in line with the mixed column, which carry the C0 and terminating-unit strips and are listed on those nets in the schematic. The array is 171.2 um by 94.3 um (16,154 um²). `signoff run signoff/cdac.toml` passes DRC in Magic and KLayout, LVS (2312 devices, 11 bottom-plate nets a half) and cdac_dnl in about 50 s.
 
 The dac bench measures every group's effective weight on the extracted array with the route loads of the level above (spice/cdac_routes.spice, also used by the top level), and computes DNL from those weights (scripts/dac_dnl.tcl). Without mismatch at typical one unit is 3.041 fF (2.645 fF of MIM and 0.396 fF of wiring), every group lies within 0.04 LSB of its ideal weight and the DNL is 0.118 LSB at code 399. Over five mismatch samples the DNL lies between -0.184 and 0.144 LSB at typical, -0.173 and 0.127 at slow_cold, and -0.195 and 0.172 at fast_hot (`signoff run signoff/cdac.toml`, extracted). The top-plate parasitic is 63.5 fF a half, the 8 fF top-plate route estimate included.
 
@@ -116,7 +116,7 @@ The wider tail meets the budget but raises the kick at the decision by half at W
 
 **Metal3 minimum area.** The tracks of nets with a single pin were too short for metal3's minimum area, so every track has a minimum length.
 
-The comparator is drawn by scripts/comparator_layout.tcl with the kit's Magic device generators, every device as single-finger units. The input pair is in ABBA groups, half on each side of the tail, with a dummy at each end on vsub. The second stage and latch mirror each other across one axis. Each row has its own guard ring, and only vsub taps the substrate. The cell is 58.5 um by 37.4 um (2201 um²) with 330 fF of wiring, and `signoff run signoff/comparator.toml` passes DRC in both decks, LVS and comparator_noise. The schematic still gives the pair as nf=10 while the layout draws 12 units of 5 um a side; LVS compares the total width of 60 um, so they match.
+The comparator is drawn by cells/comparator/comparator_layout.tcl with the kit's Magic device generators, every device as single-finger units. The input pair is in ABBA groups, half on each side of the tail, with a dummy at each end on vsub. The second stage and latch mirror each other across one axis. Each row has its own guard ring, and only vsub taps the substrate. The cell is 58.5 um by 37.4 um (2201 um²) with 330 fF of wiring, and `signoff run signoff/comparator.toml` passes DRC in both decks, LVS and comparator_noise. The schematic still gives the pair as nf=10 while the layout draws 12 units of 5 um a side; LVS compares the total width of 60 um, so they match.
 
 | comparator_noise, estimate from .noise | schematic | extracted |
 |---|---|---|
@@ -217,7 +217,7 @@ Every sample meets the specification's ±0.7 LSB and 56 dB, and the 59 dB stretc
 
 The model leaves out the comparator's input capacitance, which is not part of the dac bench, and its kickback onto the floating top plates (Comparator, above). Both mainly scale or shift the transfer and move neither DNL nor SNDR much, but they count for the agreement with the transistors. The bitswitch settling, vref and the supplies are taken as ideal.
 
-**The planted model fault is one C7 unit a half on vsub.** Since every bench reads the extracted cdac, a slip in its schematic alone moves no model figure, so tests/faults/c7_unit_on_vsub.patch changes the schematic and scripts/cdac_layout.tcl alike. In each half the top unit of column 12 is cut from the C7 strip and joined to the ring, so C7 has 127 units and the unit hangs between the top plate and vsub. On a patched copy, after `make netlists layout`, `signoff run signoff/cdac.toml --only drc,lvs` still passes both (LVS matches uniquely), and `signoff sim signoff/plumsar.toml model --corner typical --samples 0` gives:
+**The planted model fault is one C7 unit a half on vsub.** Since every bench reads the extracted cdac, a slip in its schematic alone moves no model figure, so tests/faults/c7_unit_on_vsub.patch changes the schematic and cells/cdac/cdac_layout.tcl alike. In each half the top unit of column 12 is cut from the C7 strip and joined to the ring, so C7 has 127 units and the unit hangs between the top plate and vsub. On a patched copy, after `make netlists layout`, `signoff run signoff/cdac.toml --only drc,lvs` still passes both (LVS matches uniquely), and `signoff sim signoff/plumsar.toml model --corner typical --samples 0` gives:
 
 | tree | DNL normal | DNL extended | SNDR normal | SNDR extended | top-plate parasitic |
 |---|---|---|---|---|---|
