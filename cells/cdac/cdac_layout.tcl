@@ -18,32 +18,11 @@ set port_bottom [expr {-$pitch - 7.0}]
 set port_top [expr {32 * $pitch + $unit + 4.5}]
 set bus_bits {9 8 7 6}
 
+source [file join [file dirname [file normalize [info script]]] .. .. scripts layout_primitives.tcl]
+
 drc off
 snap internal
 load cdac
-
-# drawing in half coordinates, mirrored for the n half
-set flip 0
-proc frame {x1 y1 x2 y2} {
-    global flip mirror
-    if {$flip} {
-        lassign [list [expr {2 * $mirror - $x2}] [expr {2 * $mirror - $x1}]] x1 x2
-    }
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    frame $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    frame $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # one MIM unit with its lower left corner at x y
 proc cap {x y} {
@@ -86,7 +65,7 @@ proc draw_half {side} {
         set index [lsearch $bus_bits $bit]
         if {$index < 0} {
             exit_line [expr {$x + 0.5}] [expr {$P - 0.74}] $port_bottom
-            pin b${side}$bit metal2 [expr {$x + 0.36}] $port_bottom [expr {$x + 0.64}] [expr {$port_bottom + 0.3}]
+            port_label b${side}$bit metal2 [expr {$x + 0.36}] $port_bottom [expr {$x + 0.64}] [expr {$port_bottom + 0.3}]
         } else {
             set y [expr {$low - 2.6 - $index * 1.0}]
             exit_line [expr {$x + 0.5}] [expr {$P - 0.74}] [expr {$y - 0.19}]
@@ -101,7 +80,7 @@ proc draw_half {side} {
         set x1 [expr {[tcl::mathfunc::min {*}$centres] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$centres] + 0.3}]
         rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-        pin b${side}$bit metal3 $x1 [expr {$y - 0.25}] [expr {$x1 + 0.5}] [expr {$y + 0.25}]
+        port_label b${side}$bit metal3 $x1 [expr {$y - 0.25}] [expr {$x1 + 0.5}] [expr {$y + 0.25}]
     }
 
     # mixed column with one strip a run, where the end runs borrow the ring unit beyond them
@@ -129,7 +108,7 @@ proc draw_half {side} {
                 set gap [expr {($first + 1) * $P - 0.74}]
             }
             exit_line [expr {$centre + $offset}] $gap $port_bottom
-            pin b${side}$bit metal2 [expr {$centre + $offset - 0.14}] $port_bottom \
+            port_label b${side}$bit metal2 [expr {$centre + $offset - 0.14}] $port_bottom \
                 [expr {$centre + $offset + 0.14}] [expr {$port_bottom + 0.3}]
         } else {
             set offset [expr {0.45 - 0.45 * ($count - 1 - $k)}]
@@ -138,7 +117,7 @@ proc draw_half {side} {
                 set gap [expr {($last - 1) * $P + 1.74}]
             }
             exit_line [expr {$centre + $offset}] $gap $port_top
-            pin b${side}$bit metal2 [expr {$centre + $offset - 0.14}] [expr {$port_top - 0.3}] \
+            port_label b${side}$bit metal2 [expr {$centre + $offset - 0.14}] [expr {$port_top - 0.3}] \
                 [expr {$centre + $offset + 0.14}] $port_top
         }
         set row [expr {$last + 1}]
@@ -160,7 +139,7 @@ proc draw_half {side} {
     # because a run past the borrowed ring unit would load the terminating unit.
     set spine [expr {($mixed + 2) * $P - 0.74}]
     rect metal4 [expr {$spine - 0.2}] 0.1 [expr {$spine + 0.2}] $port_top
-    pin top$side metal4 [expr {$spine - 0.2}] [expr {$port_top - 0.6}] [expr {$spine + 0.2}] $port_top
+    port_label top$side metal4 [expr {$spine - 0.2}] [expr {$port_top - 0.6}] [expr {$spine + 0.2}] $port_top
 
     # ring of dummies, each shorted by a via3 just outside its cap
     for {set i -1} {$i <= 32} {incr i} {
@@ -242,11 +221,13 @@ proc tap_band {x1 y1 x2 y2} {
     }
 }
 
-foreach {side flip} {p 0 n 1} {
+# the n half is the mirror image of the p half
+foreach {side axis} [list p "" n $mirror] {
+    set layout_mirror $axis
     draw_half $side
 }
-set flip 0
-pin vsub metal1 -3.3 -3.3 -2.9 -2.9
+set layout_mirror ""
+port_label vsub metal1 -3.3 -3.3 -2.9 -2.9
 
 file mkdir build/layout
 cd build/layout

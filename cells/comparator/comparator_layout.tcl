@@ -1,6 +1,8 @@
 # Draws the plumsar comparator in Magic from the kit's device generators, into
 # the folder named by LAYOUT_OUT (see the layout target of the Makefile).
 
+source [file join [file dirname [file normalize [info script]]] .. .. scripts layout_primitives.tcl]
+
 set out $env(LAYOUT_OUT)
 file mkdir $out
 cd $out
@@ -13,31 +15,6 @@ set track_width 0.4
 set riser_width 0.26
 set ring_margin 0.6
 set column_pitch 0.9
-
-# Magic has its own snap command, so the grid helper needs another name
-proc grid_snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid_snap $x1]um [grid_snap $y1]um [grid_snap $x2]um [grid_snap $y2]um
-    paint $layer
-}
-
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
-}
-
-proc via3_at {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
 
 # Device rows
 # Each unit: name model w l source gate drain. Units of one device carry its
@@ -461,26 +438,21 @@ foreach tracks [list $tracks1 $tracks2] extent [list $extent1 $extent2] {
 # labels: ports on their metal, internal nets on their tracks
 set ports {inp inn clkc comp vdda vssa vsub}
 set internal {clkb clki xp xn dp dn tail tail2 lp ln lpb lnb q qb qm qbm compb}
-set order 0
 foreach net [concat $ports $internal] {
     foreach tracks [list $tracks1 $tracks2] extent [list $extent1 $extent2] {
         if {[dict exists $tracks $net]} {
             set y [dict get $tracks $net]
             set x [lindex [dict get $extent $net] 0]
-            box values [grid_snap [expr {$x - 0.15}]]um [grid_snap [expr {$y - 0.15}]]um [grid_snap [expr {$x + 0.15}]]um [grid_snap [expr {$y + 0.15}]]um
-            label $net center metal3
+            if {$net ni $ports} {
+                net_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            } elseif {$net eq "vdda"} {
+                port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] power
+            } elseif {$net in {vssa vsub}} {
+                port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] ground
+            } else {
+                port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] signal
+            }
             break
-        }
-    }
-    if {[lsearch -exact $ports $net] >= 0} {
-        incr order
-        port make $order
-        if {$net eq "vdda"} {
-            port use power
-        } elseif {$net in {vssa vsub}} {
-            port use ground
-        } else {
-            port use signal
         }
     }
 }

@@ -1,0 +1,62 @@
+# Drawing primitives of the Magic layout scripts, in um on the 5 nm grid
+
+# x of the axis about which a mirrored half is drawn, or "" to draw as given
+set layout_mirror ""
+
+# Magic has its own snap command, so the grid helper needs another name
+proc grid_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc layout_box {x1 y1 x2 y2} {
+    global layout_mirror
+    if {$layout_mirror ne ""} {
+        lassign [list [expr {2.0 * $layout_mirror - $x2}] [expr {2.0 * $layout_mirror - $x1}]] x1 x2
+    }
+    box values [grid_snap $x1]um [grid_snap $y1]um [grid_snap $x2]um [grid_snap $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    layout_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# via stacks centred at x y, each cut with the landing on its lower metal
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+}
+
+proc via3_at {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# every cut from metal "from" up to metal "to" (1 to 4), with the top landing
+proc via_stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via${level}_at $x $y
+    }
+    rect metal$to [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# labels: a net's name on its metal, and a port, numbered in order of making
+proc net_label {name layer x1 y1 x2 y2} {
+    layout_box $x1 $y1 $x2 $y2
+    label $name center $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 {use ""}} {
+    net_label $name $layer $x1 $y1 $x2 $y2
+    select area label
+    port make
+    if {$use ne ""} {
+        port use $use
+    }
+    select clear
+}
