@@ -28,24 +28,20 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 	  -o $(abspath $(NETLIST)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# drawn blocks: layout, GDS and, for cdac, Magic's extraction for the placement test
+# drawn blocks: each cell's layout script writes NAME.mag and NAME.gds into
+# LAYOUT_OUT (cdac also its extraction, for the placement test)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
-layout: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds
+DRAWN   := cdac comparator
+layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN)))
 
-$(LAYOUT)/cdac.gds: cells/cdac/cdac_layout.tcl
+$(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 	@mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/cdac.gds $(LAYOUT)/cdac.ext
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/magic.log 2>&1
-	@test -s $(LAYOUT)/cdac.gds && test -s $(LAYOUT)/cdac.ext || { tail -20 $(LAYOUT)/magic.log; exit 1; }
-
-$(LAYOUT)/comparator.gds: cells/comparator/comparator_layout.tcl
-	@mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/comparator.mag $(LAYOUT)/comparator.gds
+	rm -f $(LAYOUT)/$*.mag $@
 	LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath cells/comparator/comparator_layout.tcl) < /dev/null > $(LAYOUT)/comparator.log 2>&1 \
-	  || { tail -20 $(LAYOUT)/comparator.log; exit 1; }
-	@test -s $@ || { echo "no comparator.gds"; exit 1; }
+	  $(abspath $<) < /dev/null > $(LAYOUT)/$*.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/$*.log; exit 1; }
+	@test -s $@ || { echo "no $*.gds"; exit 1; }
 
 # pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3

@@ -1,4 +1,4 @@
-# cdac array in Magic, written to build/layout/cdac.mag, .gds and .ext
+# cdac array in Magic, written to cdac.mag, .gds and .ext in the folder LAYOUT_OUT
 
 set pitch 2.48
 set unit 1.0
@@ -229,8 +229,8 @@ foreach {side axis} [list p "" n $mirror] {
 set layout_mirror ""
 port_label vsub metal1 -3.3 -3.3 -2.9 -2.9
 
-file mkdir build/layout
-cd build/layout
+file mkdir $env(LAYOUT_OUT)
+cd $env(LAYOUT_OUT)
 save cdac
 gds write cdac.gds
 extract all
