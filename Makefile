@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout pictures demo blocks crossings tolerance linearity skew flow logic test unit model-test logic-test rtl-test gate-test signoff clean
+.PHONY: all netlists layout pictures demo blocks crossings tolerance common-mode linearity skew flow logic test unit model-test logic-test rtl-test gate-test signoff clean
 
 all: demo
 
@@ -109,6 +109,16 @@ tolerance: netlists
 	[ $$quiet = 0 ] && [ $$tight = 0 ] || { tail -20 $(BUILD)/tolerance_*.log; exit 1; }
 	tclsh scripts/tolerance_table.tcl --root $(TOLERANCE) --out doc/tolerance.md \
 	  --label "make tolerance at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice cells || echo ' with local changes'), $$(date -u '+%Y-%m-%d'), $$(nproc) cores"
+
+# the dc inputs at both ends of the input common mode at the three corners, outside
+# CI: six whole-converter runs, COMMON_MODE_JOBS at a time
+COMMON_MODE      := $(BUILD)/common_mode
+COMMON_MODE_JOBS ?= 3
+common-mode: netlists layout
+	signoff sim signoff/plumsar.toml dc --corner $(CORNERS) --at vcm=0.55,0.65 --samples 0 \
+	  -j $(COMMON_MODE_JOBS) --out $(COMMON_MODE) > $(BUILD)/common_mode.log 2>&1 \
+	  || { tail -20 $(BUILD)/common_mode.log; exit 1; }
+	@grep -h '^row\|^dc ' $(BUILD)/common_mode.log
 
 # DNL, INL and a long spectrum of each range on the model at typical, outside CI,
 # with doc/linearity.md and its plots. The plots need matplotlib, for instance

@@ -24,6 +24,15 @@ proc dc_bench::agreement {records codes} {
     return $lines
 }
 
+# Input common mode of a run that sets the parameter vcm (make common-mode), within
+# the datasheet's 0.55 V to 0.65 V
+proc dc_bench::common_mode {value} {
+    if {![string is double -strict $value] || $value < 0.55 || $value > 0.65} {
+        error "input common mode '$value' is not a number from 0.55 to 0.65 V"
+    }
+    return $value
+}
+
 proc dc_bench::main {} {
     global env
     variable root
@@ -41,8 +50,11 @@ proc dc_bench::main {} {
     # The deck writes conversions.dat into the folder it runs in.
     set deck [file join $run dc.sp]
     set log [file join $run dc.log]
-    model_params::write_deck benches/dc.sp $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        [list ".include plumsar_bench.spice" ".include [file join $root benches plumsar_bench.spice]"]
+    set changes [list ".include plumsar_bench.spice" ".include [file join $root benches plumsar_bench.spice]"]
+    if {[info exists env(SIGNOFF_VCM)]} {
+        lappend changes ".param vcm=0.6" ".param vcm=[common_mode $env(SIGNOFF_VCM)]"
+    }
+    model_params::write_deck benches/dc.sp $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $changes
     set here [pwd]
     cd $run
     try {

@@ -62,5 +62,26 @@ test agreement-count {fewer model codes than records fail} -body {
     dc_bench::agreement [list [record 500 0] [record 700 1]] {501}
 } -returnCodes error -match glob -result {*2 transistor records against 1 model codes*}
 
+test common-mode-ends {both ends of the datasheet's common mode are taken} -body {
+    list [dc_bench::common_mode 0.55] [dc_bench::common_mode 0.65]
+} -result {0.55 0.65}
+
+test common-mode-outside {a common mode outside 0.55 V to 0.65 V fails, below and above} -body {
+    list [catch {dc_bench::common_mode 0.5}] [catch {dc_bench::common_mode 0.7}]
+} -result {1 1}
+
+test common-mode-garbled {a common mode that is not a number fails} -body {
+    dc_bench::common_mode 0.55V
+} -returnCodes error -match glob -result {*not a number from 0.55 to 0.65 V*}
+
+test common-mode-deck {the deck's common mode line is there once, so a run at another common mode replaces it} -body {
+    set deck [file join $scratch dc_cm.sp]
+    model_params::write_deck benches/dc.sp $deck header.spice netlist.spice [list ".param vcm=0.6" ".param vcm=0.55"]
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^\.param vcm=} $text] [regexp -all -line {^\.param vcm=0.55$} $text] [regexp -all {\{vcm[+-]vd[0-7]/2\}} $text]
+} -result {1 1 30}
+
 cleanupTests
 file delete -force $scratch
