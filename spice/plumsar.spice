@@ -19,7 +19,8 @@ xdecapa vssa vdda_dc vssa vsub sky130_fd_pr__nfet_01v8 w=20 l=20
 rdecapa vdda vdda_dc 6
 xdecapd vssd vsub vddd_dc vddd_dc sky130_fd_sc_hd__decap_12 m=1000
 rdecapd vddd vddd_dc 6
-* 18 pF of MIM on vref holds it through each trial's charge step
+* 18 pF of MIM on vref. The first trial draws about 1.4 pC, a 76 mV dip on the
+* bank alone, and the 50 ohm source restores vref within the trial (tau 0.9 ns).
 xdecapr vref_dc vssa sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=10
 rdecapr vref vref_dc 1
 

@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 620 490 2 0 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 550 2 0 {name=l34 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 620 520 2 0 {name=l35 sig_type=std_logic lab=vsub}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l36 sig_type=std_logic lab=clki}
-T {W 1 L 0.5: current-limited tail holds T_int near 2 ns at every corner} 560 440 0 0 0.2 0.2 {}
+T {W 1 L 0.5: current-limited tail, T_int 2.8 to 3.9 ns at the three corners, 4.9 ns at ss 125 C (noise bench, extracted)} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M12
 L=0.15
 W=4
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 1220 -30 2 0 {name=l37 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l38 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l39 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l40 sig_type=std_logic lab=clkb}
-T {W 4: decision 2.7 ns at slow_cold} 1160 -80 0 0 0.2 0.2 {}
+T {W 4: 1 mV decided in 4.24 ns at slow_cold, extracted} 1160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M8
 L=0.3
 W=4
