@@ -18,7 +18,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - serious
      - Size the comparator for noise at fast_hot and 0.82 V common mode, and for decision time at slow_cold and 0.70 V.
      - noise bench at every corner and both common modes; model SNDR rows at fast_hot; crossing at ff 125 C 1.7 V
-     - partly done: noise bench at every corner and both common modes, extracted, and at every crossing (doc/crossings.md); model SNDR still open
+     - done: noise bench at every corner and both common modes, extracted, and at every crossing (doc/crossings.md); sndr_normal and sndr_extended on the model at every corner, 5 samples each, 60.29 to 60.75 dB (check run of a8c9c39)
    * - R2
      - The range pin reached only the logic. With the n half carrying the complement during tracking, 257 n-half units sampled vref and the extended range was off by up to 129 LSB at Vd = 0.1877 V.
      - serious
@@ -48,7 +48,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - moderate
      - An SR latch holds comp while the comparator resets, and clkc falls 2 ns to 4 ns after the capturing edge.
      - phases delay bench at the corners and crossings; whole-converter run with the logic clock 2 ns late at fast_hot; flow hold slack on comp
-     - partly done: SR latch and phases delay bench at the corners and crossings; the flow's hold slack on comp is 1.851 ns at the slow and 1.874 ns at the fast Liberty corner with only the 2 ns margin as minimum input delay (`signoff sim signoff/plumsar.toml flow --corner typical`); the skewed-clock run is open
+     - done: SR latch and phases delay bench at the corners and crossings; the flow's hold slack on comp is 1.851 ns at the slow and 1.874 ns at the fast Liberty corner with only the 2 ns margin as minimum input delay (`signoff sim signoff/plumsar.toml flow --corner typical`); `make skew` at a3f74bc converted the function deck's six inputs to their ideal codes at fast_hot with the logic clocked 2 ns late
    * - R7
      - $dist_normal works in integers, so a 0.3 mV sigma rounded to zero and the model's SNDR read 1.5 to 3 dB high.
      - moderate
@@ -83,7 +83,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
 Review of the first converter
 -----------------------------
 
-The landed converter was reviewed in the same way: its netlists, benches, notes and a clean-clone CI run were read, sixteen unseen DC inputs were converted at typical, quiet conversions were run at two tolerances, and the plan for drawing the DAC and comparator was read. Two further cases came from a second reading of the plan.
+The landed converter was reviewed in the same way: its netlists, benches, notes and a clean-clone CI run were read, quiet conversions were run at two tolerances, and the plan for drawing the DAC and comparator was read. Two further cases came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - moderate
      - A smaller kick from the comparator itself.
      - offset bench with the DAC's bottom-plate impedance; dc and ripple rows
-     - partly done: the cascode of R16 cut the kick at the decision from 0.93 to 0.73 mV (schematic, typical); neutralisation not tried, listed as open
+     - done: the cascode of R16 isolates the pair's drains, and the kick at the decision is 0.59 to 0.64 mV on the extracted comparator; the offset bench sees the DAC's bottom-plate impedance, and the dc, ripple and agreement rows are met with it (check run of a8c9c39). Neutralisation was not tried
    * - R16
      - At fast_hot the first-stage drains rise 0.34 V above vdda at the start of evaluation and forward-bias the reset PMOS drain junctions.
      - moderate
@@ -148,7 +148,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - The fault that moves a model figure is a slip in a drawn block's schematic and layout script alike, or in a block that stays schematic and feeds the model.
      - [[fault]] entry on a model row
-     - done: tests/faults/c7_unit_on_vsub.patch leaves one C7 unit of each half on vsub in the schematic and the layout script alike; LVS still matches and dnl_normal reads +1.06 LSB against ±0.7 (typical, no mismatch, by hand on a patched copy); the [[fault]] entry names dnl_normal
+     - done: tests/faults/c7_unit_on_vsub.patch leaves one C7 unit of each half on vsub in the schematic and the layout script alike; LVS still matches and dnl_normal reads +1.06 LSB against ±0.7 (typical, no mismatch, `signoff sim signoff/plumsar.toml model` on a patched copy); the [[fault]] entry names dnl_normal
    * - R21
      - LVS compares merged capacitance within 1 %, so one C8 unit on the C7 strip still matches, and a DAC filled in bit order passes every check of signoff.
      - moderate

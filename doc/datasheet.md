@@ -99,7 +99,7 @@ Power is averaged over five conversions at 1 MS/s, after the first (check run, f
 | block | size | area |
 |---|---|---|
 | cdac, drawn | 171.2 um by 94.3 um | 16,154 um² |
-| comparator, drawn | 58.5 um by 37.4 um | 2,188 um² |
+| comparator, drawn | 58.5 um by 37.4 um | 2,201 um² |
 | sar_logic, routed by the stock flow | 71.6 um by 71.6 um die at 30 % utilisation | 5,127 um² |
 
 The switches, the clock phases and the top level are not drawn yet, so no macro area is given.

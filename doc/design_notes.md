@@ -4,7 +4,7 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 ## Whole converter
 
-**A 1 LSB decision went the wrong way with a loose truncation tolerance.** With `trtol=20` the extended-range conversion of 0.1877 V read 583 instead of 592, and the answer moved with every tolerance change. The waveforms showed the first stage correctly ahead by 44 mV at the drains while the latch, integrated in 0.3 ns steps, regenerated the other way. A run with a 50 ps maximum step and one at the default `trtol` both gave the right decision. The whole-converter decks keep the default `trtol` and use KLU and device bypass for speed instead.
+**A 1 LSB decision went the wrong way with a loose truncation tolerance.** With `trtol=20` the extended-range conversion of 0.1877 V read 583 instead of 592, and the answer moved with every tolerance change. The waveforms showed the first stage correctly ahead by 44 mV at the drains while the latch, integrated in 0.3 ns steps, regenerated the other way. A run with a 50 ps maximum step and one at the default `trtol` both gave the right decision. The whole-converter decks then kept the default `trtol` and used KLU and device bypass for speed. The tolerance test later set trtol 25 for every deck (below).
 
 **Comparator kickback turned differential through the vref branch.** At slow_cold the input of 0.8873 V read 1020 (ideal 1016), and codes near both ends of the normal range spread outwards by 4 LSB, like a gain error. The waveforms of one conversion showed the cause. When clkc rises, the comparator pulls both top plates down together by about 10 mV, and that charge has to come back through the bottom-plate switches. The p half, mostly on vref, sat behind a vref branch with a 1.1 ns time constant, while the n half sat behind a 0.3 ns vssa branch. The p bottom plates dipped 9 mV and the n plates 3 mV, so a +1.9 mV input read -1.2 mV at the decision. The vref branch and its drivers are now three times wider (0.42 ns at slow_cold), and the same conversion reads 1016 with about 1 mV of kick left. A smaller kick from the comparator itself is the next step.
 
@@ -16,7 +16,7 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 **The package inductors set the time step.** With 1 nH on each supply pin a conversion took three times as many time points as without, most of them in the 7 ns after each clock edge. Larger on-macro decoupling (about 100 pF on vdda and 55 pF on vddd) with 6 ohm in series, which damps each bank against the package, removed about a quarter of them. At the tested setting a further 500 pF with 2 ohm on both supplies, 0.5 ohm of series resistance, capacitance from the substrate to the supplies, 1 ohm substrate taps and cross-domain capacitors each left the count within 10 % or raised it. Shorting all four package inductors saves 61 % of the points, the supply pair alone 27 % and the ground pair alone 9 %, so the cost is not ringing that damping can remove. The benches keep the package as specified.
 
-**The inductors' own truncation test set the time step, not the circuit.** ngspice judges an inductor's truncation error against its own flux and voltage, with no absolute floor, so the pins' currents of 0.1 to a few mA were integrated far more finely than anything on the macro. Each 1 nH pin is now a gyrator and a capacitor (`package_pin` in benches/plumsar_bench.spice: i = g v(x), c dv(x)/dt = g v(a,b), L = c/g^2), whose current is held as the capacitor charge L g i and so is judged against chgtol. Two conversions of the quiet input at slow_cold with the setting of the decks, in copies of the deck that `signoff sim benches/tolerance.toml quiet --corner slow_cold` generated (extracted cdac and comparator), cut to 2,125 ns and run by hand, at most seven side by side on 8 cores:
+**The inductors' own truncation test set the time step, not the circuit.** ngspice judges an inductor's truncation error against its own flux and voltage, with no absolute floor, so the pins' currents of 0.1 to a few mA were integrated far more finely than anything on the macro. Each 1 nH pin is now a gyrator and a capacitor (`package_pin` in benches/plumsar_bench.spice: i = g v(x), c dv(x)/dt = g v(a,b), L = c/g^2), whose current is held as the capacitor charge L g i and so is judged against chgtol. Two conversions of the quiet input at slow_cold with the setting of the decks, in copies of the deck that `signoff sim benches/tolerance.toml quiet --corner slow_cold` generated (extracted cdac and comparator), cut to 2,125 ns and run directly in ngspice, at most seven side by side on 8 cores:
 
 | package | time points | rejected | iterations | CPU s (user) | codes |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The wider tail meets the budget but raises the kick at the decision by half at W
 
 **Metal3 minimum area.** The tracks of nets with a single pin were too short for metal3's minimum area, so every track has a minimum length.
 
-The comparator is drawn by cells/comparator/comparator_layout.tcl with the kit's Magic device generators, every device as single-finger units. The input pair is in ABBA groups, half on each side of the tail, with a dummy at each end on vsub. The second stage and latch mirror each other across one axis. Each row has its own guard ring, and only vsub taps the substrate. The cell is 58.5 um by 37.4 um (2201 um²) with 330 fF of wiring, and `signoff run signoff/comparator.toml` passes DRC in both decks, LVS and comparator_noise. The schematic still gives the pair as nf=10 while the layout draws 12 units of 5 um a side; LVS compares the total width of 60 um, so they match.
+The comparator is drawn by cells/comparator/comparator_layout.tcl with the kit's Magic device generators, every device as single-finger units. The input pair is in ABBA groups, half on each side of the tail, with a dummy at each end on vsub. The second stage and latch mirror each other across one axis. Each row has its own guard ring, and only vsub taps the substrate. The cell is 58.5 um by 37.4 um (2,201 um² as signoff's LVS reports it) with 330 fF of wiring, and `signoff run signoff/comparator.toml` passes DRC in both decks, LVS and comparator_noise. The schematic still gives the pair as nf=10 while the layout draws 12 units of 5 um a side; LVS compares the total width of 60 um, so they match.
 
 | comparator_noise, estimate from .noise | schematic | extracted |
 |---|---|---|
@@ -181,7 +181,7 @@ These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which 
 
 **The port buffers were delay cells.** The stock port buffering put sky130_fd_sc_hd__clkdlybuf4s15_1 on each of the 49 ports it buffered. Those cells are now kept out of the flow.
 
-**The conb_1 padding had no work to do.** The one tie cell drives up[10], and it landed between filler cells with or without the padding. The stock flow's KLayout DRC deck found no error in either GDS (`make drc` of the stock flow, run by hand). up[10] has no path to time, so the report lists it apart and the port check skips it.
+**The conb_1 padding had no work to do.** The one tie cell drives up[10], and it landed between filler cells with or without the padding. The stock flow's KLayout DRC deck found no error in either GDS (`make drc` of the stock flow, run outside CI). up[10] has no path to time, so the report lists it apart and the port check skips it.
 
 **The logic clocked 2 ns late (design review R6).** `make skew` runs the function deck at fast_hot with the logic's clock 2 ns behind the pin's clk, which still clocks the phases block and so the comparator. scripts/skew_deck.tcl writes copies of the top level, the bench and the function deck into build/skew_deck, where the logic takes its clock from clock_delay (benches/skew_clock.spice), and the product's top level stays as it is. clock_delay is an RC of 1 kohm and 2.76 pF and an ideal tanh buffer on vddd; benches/skew_delay.sp, run first by `make skew`, reads 2.0004 ns on both edges at fast_hot, and tests/skew_deck.test reads 1.00 ns through a lossless line of 1 ns and 2.00 ns through clock_delay. `make skew` at commit a3f74bc (extracted cdac and comparator, schematic top level, one simulation on one core with five others on the machine) converted all six inputs to their ideal codes, 740, 1023, 2, 1021, 0 and 367 (errors 0 LSB against the function row's ±4 LSB), with a latency of 656.2 ns, in 1,940 s of ngspice analysis time and 1.51 GB. At typical without the skew, the function row reads 0, 0, 0, +1, 0 and 0 LSB. The first deck of this run, on an unmerged branch, added a 0 V hook for the logic's clock to the top level and replaced it in the deck with a lossless line of 2 ns; it ran past 60 CPU minutes, about twice the function deck, and was stopped. The RC and buffer cost no more than the function deck.
 
@@ -276,7 +276,7 @@ benches/logic/reset_tb.sv runs the netlist that the Makefile synthesises from rt
 
 **Crossings ran every mismatch sample.** `signoff sim` runs a row's mismatch samples by default, so the first crossings run started the 30 offset samples at each crossing. scripts/crossings.tcl passes `--samples 0`.
 
-**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well. In the check run named under Run times, with `-j 12`, the first twelve runs were function, dc and eight offset samples, and the six ripple runs started 24 minutes in, once the offset samples were done. The Makefile now runs signoff/plumsar.toml with `-j 48`, so every run of the spec starts at once and the longest runs share the cores from the start. That order was not run in full here. The ten whole-converter runs hold about 15 GB.
+**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well. In the check run named under Run times, with `-j 12`, the first twelve runs were function, dc and eight offset samples, and the six ripple runs started 24 minutes in, once the offset samples were done. The Makefile now runs signoff/plumsar.toml with `-j 48`, so every run of the spec starts at once and the longest runs share the cores from the start. The check runs of 40eeb95 and a8c9c39 (Run times) ran in that order. The ten whole-converter runs hold about 15 GB.
 
 ## Noise bench
 
