@@ -9,8 +9,9 @@ NETLIST     := $(BUILD)/netlist
 LEAVES      := cdac bitswitch topswitch comparator phases
 
 export PDK_ROOT PDK
-# Yosys's abc can hang with a long TMPDIR
-export TMPDIR := /tmp
+# Yosys's abc can hang with a long TMPDIR, so the tools get a short scratch folder
+SCRATCH ?= /tmp
+export TMPDIR := $(SCRATCH)
 
 .PHONY: all netlists layout pictures demo blocks crossings tolerance common-mode linearity skew flow logic test unit model-test logic-test rtl-test gate-test signoff clean
 
