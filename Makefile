@@ -47,8 +47,8 @@ $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 # pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3
 pictures: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/cdac.gds doc/cdac_layout.png 1200 680
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/comparator.gds doc/comparator_layout.png 900 600
+	$(PYTHON_EXE) scripts/layout_png.py doc/cdac_layout.png 1200 680 $(LAYOUT)/cdac.gds
+	$(PYTHON_EXE) scripts/layout_png.py doc/comparator_layout.png 900 600 $(LAYOUT)/comparator.gds
 
 # SAR logic on the kit's standard cells
 $(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
