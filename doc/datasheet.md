@@ -48,6 +48,10 @@ The latency from the sampling instant to done is 10.5 cycles, 656.2 ns (check ru
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low).
 
+Every bench of the sign-off drives the inputs at a common mode of 0.6 V. The ends of the range were converted once outside CI: `make common-mode` at commit 5ac16a3 ran the eight dc inputs at 0.55 V and at 0.65 V at the three corners (extracted cdac and comparator, schematic switches, clock phases and logic), with errors of -1 to +1 LSB in the normal range and -1 to 0 LSB in the extended range, and the model within ±1 LSB of every code. At 0.55 V the extended-range input of -1.183 V takes vinp to -0.04 V, and it still converts within 1 LSB.
+
+vref must come from a source of about 50 ohm, as in every bench. The first trial draws about 1.4 pC from vref, a dip of about 76 mV on the macro's 18 pF, which the source restores with a time constant of R times 18 pF. At 50 ohm that is 0.9 ns. By that estimate a source above about 250 ohm (4.5 ns) would leave more than a tenth of an LSB of the dip at the end of a 28 ns trial; only 50 ohm was simulated.
+
 ## Results
 
 | row | limit | typical | slow_cold | fast_hot | view and run |

@@ -30,6 +30,10 @@ Each entry is a failure met while building plumsar, with its cause and the fix. 
 
 At g = 1 S the gyrator costs what the inductor costs, so the saving is the floor of the test and not the gyrator itself. The benches take g = 10 mS, which gives nearly all of the saving at the smallest floor. Over the first 400 ns the supply waveforms of the gyrator and of the plain inductor agree within 40 nV in the quiet part of a clock phase, and within 1.6 mV at the sharpest edge peaks, about 300 ps wide, which the gyrator run crosses in fewer points; the differential top-plate voltage differs by 0.4 uV rms. Trap with the gyrator took another 30 % fewer points, but left 174 uV of slow supply movement in a quiet 10 ns where both gear runs settle within 40 nV, so the decks stay on gear.
 
+## Input common mode
+
+The dc deck takes its input common mode as the parameter vcm (0.6 V in every sign-off run), and `make common-mode` converts its eight inputs at 0.55 V and 0.65 V at the three corners through `signoff sim ... --at vcm=0.55,0.65`. At commit 5ac16a3 (extracted cdac and comparator, schematic switches, clock phases and logic, two runs at a time while other work used the machine) the errors were -1 to +1 LSB in the normal range and -1 to 0 LSB in the extended range at both ends and every corner, and the model, run at 0.6 V in the same bench, stayed within ±1 LSB of every transistor code. Each run of eight conversions took 210 to 272 s of ngspice analysis time. At 0.55 V the extended input of -1.183 V puts vinp at -0.04 V, where the input branch's junctions are just forward of zero bias, and it still converted to within 1 LSB.
+
 ## Run times
 
 Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). That is elapsed time, so it reads high whenever runs share the cores. The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold at the tested tolerance, and neither is met.
