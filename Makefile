@@ -32,7 +32,7 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 # LAYOUT_OUT (cdac also its extraction, for the placement test)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
-DRAWN   := cdac comparator
+DRAWN   := cdac comparator topswitch phases
 layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN)))
 
 $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl

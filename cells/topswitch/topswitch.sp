@@ -17,8 +17,15 @@ xcp topp botp sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1024
 xcn topn botn sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1024
 .ic v(topp)=1.25 v(topn)=0.55
 
-vtrk trk 0 pwl(0 {vdd} 280n {vdd} 280.5n 0)
+* trk as phases drives it: 50 ohm and a 0.5 ns edge, with the comparator
+* reset on the top plates
+vtrk trksrc 0 pwl(0 {vdd} 280n {vdd} 280.5n 0)
+rtrk trksrc trk 50
+vclkc clkcsrc 0 0
+rclkc clkcsrc clkc 50
 xdut topp topn vref trk vdda vssa vsub topswitch
+xcomparator topp topn clkc comp vdda vssa vsub comparator
+ccomp comp 0 5f
 
 .control
 set num_threads=1
