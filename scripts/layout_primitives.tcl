@@ -60,3 +60,50 @@ proc port_label {name layer x1 y1 x2 y2 {use ""}} {
     }
     select clear
 }
+
+# Places a single-finger device of the kit's generator in cell, its diffusion
+# centred at x and starting at bottom, with the gate pad on the "top" or
+# "bottom"; returns the pad's y. In a mirrored half the device lands at the
+# mirror image of x, which for one finger is the same drawing.
+proc device_at {cell name model w l x bottom pad} {
+    global layout_mirror
+    if {[string match pfet* $model]} {
+        set side 0.18
+        set reach 0.32
+        set foot [expr {$pad eq "top" ? 0.31 : 0.5}]
+    } else {
+        set side 0.0
+        set reach 0.275
+        set foot [expr {$pad eq "top" ? 0.13 : 0.44}]
+    }
+    set device [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0 \
+        topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}] full_metal 1]
+    load $cell
+    if {$layout_mirror ne ""} {
+        set x [expr {2.0 * $layout_mirror - $x}]
+    }
+    set left [grid_snap [expr {$x - $l / 2.0 - 0.29 - $side}]]
+    set low [grid_snap [expr {$bottom - $foot}]]
+    box values ${left}um ${low}um ${left}um ${low}um
+    getcell $device
+    identify $name
+    select clear
+    if {$pad eq "top"} {
+        return [expr {$bottom + $w + $reach}]
+    }
+    return [expr {$bottom - $reach}]
+}
+
+# metal2 from a via1 at x1 y1 to a via1 at x2 y2, the two x within a column width
+proc metal2_column {x1 y1 x2 y2} {
+    via1_at $x1 $y1
+    via1_at $x2 $y2
+    rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.2}] \
+        [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# contact from a guard ring's local interconnect up to a metal1 landing
+proc ring_tap {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}

@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 1780 170 0 0 {name=l57 sig_type=std_logic lab=trka}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l58 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l59 sig_type=std_logic lab=trkb}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l60 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=R1 W=0.35 L=32.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=R1 W=0.35 L=28.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 660 170 0 0 {name=l61 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l62 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 640 200 0 0 {name=l63 sig_type=std_logic lab=vsub}
@@ -220,6 +220,8 @@ gate oxide rather than an inverter
 chain because their spread over the
 corners is far smaller, and the
 positive TC of the poly offsets the
-faster devices when hot.} 620 260 0 0 0.2 0.2 {}
+faster devices when hot. R1 is sized
+on the extraction, whose wiring on y
+adds about 0.3 ns to the fall delay.} 620 260 0 0 0.2 0.2 {}
 T {trkt buffered
 for the topswitch} 1500 260 0 0 0.2 0.2 {}

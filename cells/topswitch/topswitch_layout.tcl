@@ -6,59 +6,6 @@ drc off
 snap internal
 load topswitch -force
 
-# Places a single-finger device with its diffusion centred at x and starting
-# at bottom, the gate pad above or below it, and returns the pad's y. In a
-# mirrored half the device lands at the mirror image of x; it is symmetric.
-proc device {name model w l x bottom pad} {
-    global layout_mirror
-    if {[string match pfet* $model]} {
-        set side 0.18
-        set reach 0.32
-        set foot [expr {$pad eq "top" ? 0.31 : 0.5}]
-    } else {
-        set side 0.0
-        set reach 0.275
-        set foot [expr {$pad eq "top" ? 0.13 : 0.44}]
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0 \
-        topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}] full_metal 1]
-    load topswitch
-    if {$layout_mirror ne ""} {
-        set x [expr {2.0 * $layout_mirror - $x}]
-    }
-    set left [grid_snap [expr {$x - $l / 2.0 - 0.29 - $side}]]
-    set low [grid_snap [expr {$bottom - $foot}]]
-    box values ${left}um ${low}um ${left}um ${low}um
-    getcell $cell
-    identify $name
-    select clear
-    if {$pad eq "top"} {
-        return [expr {$bottom + $w + $reach}]
-    }
-    return [expr {$bottom - $reach}]
-}
-
-# metal2 from a via1 at x1 y1 to a via1 at x2 y2, the two x within a column width
-proc column {x1 y1 x2 y2} {
-    via1_at $x1 $y1
-    via1_at $x2 $y2
-    rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.2}] \
-        [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.2}]
-}
-
-# metal3 track at y from x1 to x2, with a via2 at each end
-proc track {y x1 x2} {
-    via2_at $x1 $y
-    via2_at $x2 $y
-    rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-# tap point on a guard ring: contact, metal1 landing
-proc tap {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # Plan, axis at x 0: the NMOS row (trk on the gates) at the bottom, the PMOS
 # row (trkb) above it, each row with the p half on the left, the cross gate
 # on the axis and the n half as the mirror image. Both rows turn their gate
@@ -82,19 +29,19 @@ set trkb_stub [expr {$pitch + 1.0}]
 set ring 6.0
 
 # cross gates on the axis
-set trk_y [device MNX nfet_01v8_lvt $n_w $n_l 0 0 top]
-set trkb_y [device MPX pfet_01v8_lvt $p_w $p_l 0 $p_bottom bottom]
+set trk_y [device_at topswitch MNX nfet_01v8_lvt $n_w $n_l 0 0 top]
+set trkb_y [device_at topswitch MPX pfet_01v8_lvt $p_w $p_l 0 $p_bottom bottom]
 
 # each half: its switch pair, the vref and top-plate columns, its share of
 # the top-plate strap and a trkb stub
 foreach {side axis} {p "" n 0} {
     set layout_mirror $axis
-    device MN[string toupper $side] nfet_01v8_lvt $n_w $n_l -$pitch 0 top
-    device MP[string toupper $side] pfet_01v8_lvt $p_w $p_l -$pitch $p_bottom bottom
+    device_at topswitch MN[string toupper $side] nfet_01v8_lvt $n_w $n_l -$pitch 0 top
+    device_at topswitch MP[string toupper $side] pfet_01v8_lvt $p_w $p_l -$pitch $p_bottom bottom
     set outer [expr {-$pitch - $n_col}]
-    column $outer $n_via [expr {-$pitch - $p_col}] $p_via
-    column [expr {-$pitch + $n_col}] $n_via [expr {-$pitch + $p_col}] $p_via
-    column -$n_col $n_via -$p_col $p_via
+    metal2_column $outer $n_via [expr {-$pitch - $p_col}] $p_via
+    metal2_column [expr {-$pitch + $n_col}] $n_via [expr {-$pitch + $p_col}] $p_via
+    metal2_column -$n_col $n_via -$p_col $p_via
     rect metal2 [expr {-$pitch + $n_col}] [expr {$top_y - 0.2}] -$n_col [expr {$top_y + 0.2}]
     via1_at -$trkb_stub $trkb_y
     via2_at -$trkb_stub $top_y
@@ -105,7 +52,9 @@ set layout_mirror ""
 
 # vref track across both halves
 set vref_x [expr {$pitch + ($n_col + $p_col) / 2.0}]
-track $vref_y -$vref_x $vref_x
+via2_at -$vref_x $vref_y
+via2_at $vref_x $vref_y
+rect metal3 [expr {-$vref_x - 0.2}] [expr {$vref_y - 0.2}] [expr {$vref_x + 0.2}] [expr {$vref_y + 0.2}]
 
 # gate straps, symmetric about the axis
 rect metal1 [expr {-$inverter - 0.3}] [expr {$trk_y - 0.115}] [expr {$inverter + 0.3}] [expr {$trk_y + 0.115}]
@@ -113,12 +62,12 @@ rect metal1 [expr {-$trkb_stub - 0.13}] [expr {$trkb_y - 0.115}] [expr {$trkb_st
 
 # trk inverter: the NMOS raised so that its pad meets the trk strap, the PMOS
 # pad carried left to the riser from the strap
-device MN1 nfet_01v8 0.84 0.15 $inverter [expr {$n_w - 0.84}] top
-device MP1 pfet_01v8 1.68 0.15 $inverter $p_bottom bottom
+device_at topswitch MN1 nfet_01v8 0.84 0.15 $inverter [expr {$n_w - 0.84}] top
+device_at topswitch MP1 pfet_01v8 1.68 0.15 $inverter $p_bottom bottom
 set col [expr {0.075 + 0.145}]
 rect metal1 [expr {$trk_riser - 0.13}] [expr {$trkb_y - 0.115}] $inverter [expr {$trkb_y + 0.115}]
-column $trk_riser $trk_y $trk_riser $trkb_y
-column [expr {$inverter + $col}] $n_via [expr {$inverter + $col}] $p_via
+metal2_column $trk_riser $trk_y $trk_riser $trkb_y
+metal2_column [expr {$inverter + $col}] $n_via [expr {$inverter + $col}] $p_via
 via2_at [expr {$inverter + $col}] $top_y
 rect metal3 [expr {$trkb_stub - 0.2}] [expr {$top_y - 0.2}] [expr {$inverter + $col + 0.2}] [expr {$top_y + 0.2}]
 
@@ -129,8 +78,8 @@ layout_box -$ring -0.6 $ring [expr {$trk_y + 0.6}]
 sky130::subconn_guard_draw
 layout_box -$ring 4.8 $ring [expr {$p_top + 0.7}]
 sky130::nwell_draw
-tap 0 -0.6
-tap [expr {$inverter - $col}] [expr {$p_top + 0.7}]
+ring_tap 0 -0.6
+ring_tap [expr {$inverter - $col}] [expr {$p_top + 0.7}]
 rect metal1 [expr {$inverter - $col - 0.115}] [expr {$p_bottom + 1.68}] [expr {$inverter - $col + 0.115}] [expr {$p_top + 0.7}]
 
 # ports
