@@ -81,12 +81,12 @@ demo: netlists
 	tclsh scripts/read_codes.tcl --mode function --expect 2 --file $(DEMO)/conversions.dat \
 	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
 
-# block benches of the switches and clocks at the three corners
-BLOCK_BENCHES := bitswitch topswitch phases
-blocks: netlists
+# block benches of the switches and clocks at the three corners, as configuration/bench
+BLOCK_BENCHES := plumsar/bitswitch topswitch/topswitch phases/phases
+blocks: netlists layout
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in typical slow_cold fast_hot; do \
-	    signoff sim signoff/plumsar.toml $$bench --corner $$corner || exit 1; \
+	    signoff sim signoff/$${bench%/*}.toml $${bench#*/} --corner $$corner || exit 1; \
 	  done; \
 	done
 

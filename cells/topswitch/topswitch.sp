@@ -8,13 +8,14 @@ rref vrefsrc vref 50
 
 * Each top plate carries a whole DAC half (1024 units) whose bottom plates sit
 * at the two ends of the normal input range, and starts from the end of a
-* conversion (0.35 V either side of vref).
+* conversion (0.35 V either side of vref). Copies made with m share one
+* mismatch draw, so mult gives each half the spread of 1024 independent units.
 vinp inpsrc 0 1.05
 vinn innsrc 0 0.15
 rinp inpsrc botp 200
 rinn innsrc botn 200
-xcp topp botp sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1024
-xcn topn botn sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1024
+xcp topp botp sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=1024 m=1024
+xcn topn botn sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=1024 m=1024
 .ic v(topp)=1.25 v(topn)=0.55
 
 * trk as phases drives it: 50 ohm and a 0.5 ns edge, with the comparator
