@@ -168,6 +168,8 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/topswitch.toml
+	signoff run signoff/phases.toml
 	signoff run signoff/plumsar.toml -j 48
 
 clean:
