@@ -64,12 +64,12 @@ rect metal1 [expr {-$trkb_stub - 0.13}] [expr {$trkb_y - 0.115}] [expr {$trkb_st
 # pad carried left to the riser from the strap
 device_at topswitch MN1 nfet_01v8 0.84 0.15 $inverter [expr {$n_w - 0.84}] top
 device_at topswitch MP1 pfet_01v8 1.68 0.15 $inverter $p_bottom bottom
-set col [expr {0.075 + 0.145}]
+set inverter_col [expr {0.075 + 0.145}]
 rect metal1 [expr {$trk_riser - 0.13}] [expr {$trkb_y - 0.115}] $inverter [expr {$trkb_y + 0.115}]
 metal2_column $trk_riser $trk_y $trk_riser $trkb_y
-metal2_column [expr {$inverter + $col}] $n_via [expr {$inverter + $col}] $p_via
-via2_at [expr {$inverter + $col}] $top_y
-rect metal3 [expr {$trkb_stub - 0.2}] [expr {$top_y - 0.2}] [expr {$inverter + $col + 0.2}] [expr {$top_y + 0.2}]
+metal2_column [expr {$inverter + $inverter_col}] $n_via [expr {$inverter + $inverter_col}] $p_via
+via2_at [expr {$inverter + $inverter_col}] $top_y
+rect metal3 [expr {$trkb_stub - 0.2}] [expr {$top_y - 0.2}] [expr {$inverter + $inverter_col + 0.2}] [expr {$top_y + 0.2}]
 
 # rings: substrate around the NMOS row, n-well around the PMOS row, the
 # inverter's source carried up to the n-well tap
@@ -79,16 +79,16 @@ sky130::subconn_guard_draw
 layout_box -$ring 4.8 $ring [expr {$p_top + 0.7}]
 sky130::nwell_draw
 ring_tap 0 -0.6
-ring_tap [expr {$inverter - $col}] [expr {$p_top + 0.7}]
-rect metal1 [expr {$inverter - $col - 0.115}] [expr {$p_bottom + 1.68}] [expr {$inverter - $col + 0.115}] [expr {$p_top + 0.7}]
+ring_tap [expr {$inverter - $inverter_col}] [expr {$p_top + 0.7}]
+rect metal1 [expr {$inverter - $inverter_col - 0.115}] [expr {$p_bottom + 1.68}] [expr {$inverter - $inverter_col + 0.115}] [expr {$p_top + 0.7}]
 
 # ports
 port_label topp metal2 -1.4 [expr {$top_y - 0.15}] -1.1 [expr {$top_y + 0.15}] signal
 port_label topn metal2 1.1 [expr {$top_y - 0.15}] 1.4 [expr {$top_y + 0.15}] signal
 port_label vref metal3 -0.15 [expr {$vref_y - 0.15}] 0.15 [expr {$vref_y + 0.15}] signal
 port_label trk metal1 [expr {-$inverter - 0.2}] [expr {$trk_y - 0.1}] [expr {-$inverter + 0.1}] [expr {$trk_y + 0.1}] signal
-port_label vdda metal1 [expr {$inverter - $col - 0.15}] [expr {$p_top + 0.55}] [expr {$inverter - $col + 0.15}] [expr {$p_top + 0.85}] power
-port_label vssa metal1 [expr {$inverter - $col - 0.1}] [expr {$n_w - 0.7}] [expr {$inverter - $col + 0.1}] [expr {$n_w - 0.4}] ground
+port_label vdda metal1 [expr {$inverter - $inverter_col - 0.15}] [expr {$p_top + 0.55}] [expr {$inverter - $inverter_col + 0.15}] [expr {$p_top + 0.85}] power
+port_label vssa metal1 [expr {$inverter - $inverter_col - 0.1}] [expr {$n_w - 0.7}] [expr {$inverter - $inverter_col + 0.1}] [expr {$n_w - 0.4}] ground
 port_label vsub metal1 -0.15 -0.75 0.15 -0.45 ground
 
 select top cell
