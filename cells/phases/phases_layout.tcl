@@ -24,7 +24,7 @@ set vdda_y [expr {$p_bottom + 3.2}]
 set ring_left -1.2
 set ring_right 15.2
 
-# stages: name x, NMOS w, PMOS w (0 for none); nets gate and drain
+# stages: index, x, NMOS and PMOS widths, gate and drain nets
 set stages {
     1 0.0 0.42 0.84 cmp_en enb
     2 1.6 1 2 clk x
@@ -43,6 +43,8 @@ foreach {index x n_w p_w gate drain} $stages {
         rect metal1 $x [expr {$pad - 0.115}] [expr {$gate_x + 0.13}] [expr {$pad + 0.115}]
     }
     metal2_column $gate_x $n_pad $gate_x $p_pad
+
+    # sources down to vssa and up to vdda, but for MP3's, the series node
     rect metal1 [expr {$x - $col - 0.115}] $vssa_y [expr {$x - $col + 0.115}] [expr {$n_top - $n_w}]
     if {$index != 3} {
         rect metal1 [expr {$x - $col - 0.115}] [expr {$p_bottom + $p_w}] [expr {$x - $col + 0.115}] $vdda_y
@@ -51,7 +53,7 @@ foreach {index x n_w p_w gate drain} $stages {
 }
 
 # The NOR's PMOS pair is in series: MP2's drain joins MP3's source above the
-# diffusion, and only MN2's drain rises from the left column of the pair.
+# diffusion, so at stage 2 only MN2's drain rises, to the x track.
 set x2 1.6
 set x3 3.2
 rect metal1 [expr {$x2 + $col - 0.115}] [expr {$p_bottom + 2}] [expr {$x3 - $col + 0.115}] [expr {$p_bottom + 2.25}]
