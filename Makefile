@@ -33,7 +33,7 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 # LAYOUT_OUT (cdac also its extraction, for the placement test)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
-DRAWN   := cdac comparator
+DRAWN   := cdac comparator topswitch phases
 layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN)))
 
 $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
@@ -82,12 +82,12 @@ demo: netlists
 	tclsh scripts/read_codes.tcl --mode function --expect 2 --file $(DEMO)/conversions.dat \
 	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
 
-# block benches of the switches and clocks at the three corners
-BLOCK_BENCHES := bitswitch topswitch phases
-blocks: netlists
+# block benches of the switches and clocks at the three corners, as configuration/bench
+BLOCK_BENCHES := plumsar/bitswitch topswitch/topswitch phases/phases
+blocks: netlists layout
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in typical slow_cold fast_hot; do \
-	    signoff sim signoff/plumsar.toml $$bench --corner $$corner || exit 1; \
+	    signoff sim signoff/$${bench%/*}.toml $${bench#*/} --corner $$corner || exit 1; \
 	  done; \
 	done
 
@@ -179,6 +179,8 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/topswitch.toml
+	signoff run signoff/phases.toml
 	signoff run signoff/plumsar.toml -j 48
 
 clean:
