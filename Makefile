@@ -6,7 +6,9 @@ XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BUILD       := build
 NETLIST     := $(BUILD)/netlist
-LEAVES      := cdac bitswitch topswitch comparator phases
+WEIGHTS     := 512 256 128 64 32 16 8 4 2 1
+SLICES      := $(addprefix bitswitch_,$(WEIGHTS))
+LEAVES      := cdac $(SLICES) topswitch comparator phases
 
 export PDK_ROOT PDK
 # Yosys's abc can hang with a long TMPDIR
@@ -28,12 +30,17 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 	  -o $(abspath $(NETLIST)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# one bitswitch slice a weight, every size a number for LVS and extraction
+.SECONDARY: $(NETLIST)/bitswitch.spice
+$(NETLIST)/bitswitch_%.spice: $(NETLIST)/bitswitch.spice scripts/weight_netlist.tcl
+	tclsh scripts/weight_netlist.tcl $* $< $@
+
 # drawn blocks: each cell's layout script writes NAME.mag and NAME.gds into
 # LAYOUT_OUT (cdac also its extraction, for the placement test)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
 DRAWN   := cdac comparator
-layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN)))
+layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN) $(SLICES)))
 
 $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 	@mkdir -p $(LAYOUT)
@@ -42,6 +49,15 @@ $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 	  $(abspath $<) < /dev/null > $(LAYOUT)/$*.log 2>&1 \
 	  || { tail -20 $(LAYOUT)/$*.log; exit 1; }
 	@test -s $@ || { echo "no $*.gds"; exit 1; }
+
+# every bitswitch slice from the one script, with its weight
+$(LAYOUT)/bitswitch_%.gds: cells/bitswitch/bitswitch_layout.tcl scripts/layout_primitives.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/bitswitch_$*.mag $@
+	WEIGHT=$* LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > $(LAYOUT)/bitswitch_$*.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/bitswitch_$*.log; exit 1; }
+	@test -s $@ || { echo "no bitswitch_$*.gds"; exit 1; }
 
 # pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3

@@ -79,28 +79,28 @@ xcdacroutes topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vsub cdac_routes
 
 * bottom-plate switches, sized by group weight
-xswp10 vinp vref bp10 s10 up10 vdda vssa vsub bitswitch weight=1
-xswn10 vinn vref bn10 s10 un10 vdda vssa vsub bitswitch weight=1
-xswp9 vinp vref bp9 s9 up9 vdda vssa vsub bitswitch weight=512
-xswn9 vinn vref bn9 s9 un9 vdda vssa vsub bitswitch weight=512
-xswp8 vinp vref bp8 s8 up8 vdda vssa vsub bitswitch weight=256
-xswn8 vinn vref bn8 s8 un8 vdda vssa vsub bitswitch weight=256
-xswp7 vinp vref bp7 s7 up7 vdda vssa vsub bitswitch weight=128
-xswn7 vinn vref bn7 s7 un7 vdda vssa vsub bitswitch weight=128
-xswp6 vinp vref bp6 s6 up6 vdda vssa vsub bitswitch weight=64
-xswn6 vinn vref bn6 s6 un6 vdda vssa vsub bitswitch weight=64
-xswp5 vinp vref bp5 s5 up5 vdda vssa vsub bitswitch weight=32
-xswn5 vinn vref bn5 s5 un5 vdda vssa vsub bitswitch weight=32
-xswp4 vinp vref bp4 s4 up4 vdda vssa vsub bitswitch weight=16
-xswn4 vinn vref bn4 s4 un4 vdda vssa vsub bitswitch weight=16
-xswp3 vinp vref bp3 s3 up3 vdda vssa vsub bitswitch weight=8
-xswn3 vinn vref bn3 s3 un3 vdda vssa vsub bitswitch weight=8
-xswp2 vinp vref bp2 s2 up2 vdda vssa vsub bitswitch weight=4
-xswn2 vinn vref bn2 s2 un2 vdda vssa vsub bitswitch weight=4
-xswp1 vinp vref bp1 s1 up1 vdda vssa vsub bitswitch weight=2
-xswn1 vinn vref bn1 s1 un1 vdda vssa vsub bitswitch weight=2
-xswp0 vinp vref bp0 s0 up0 vdda vssa vsub bitswitch weight=1
-xswn0 vinn vref bn0 s0 un0 vdda vssa vsub bitswitch weight=1
+xswp10 vinp vref bp10 s10 up10 vdda vssa vsub bitswitch_1
+xswn10 vinn vref bn10 s10 un10 vdda vssa vsub bitswitch_1
+xswp9 vinp vref bp9 s9 up9 vdda vssa vsub bitswitch_512
+xswn9 vinn vref bn9 s9 un9 vdda vssa vsub bitswitch_512
+xswp8 vinp vref bp8 s8 up8 vdda vssa vsub bitswitch_256
+xswn8 vinn vref bn8 s8 un8 vdda vssa vsub bitswitch_256
+xswp7 vinp vref bp7 s7 up7 vdda vssa vsub bitswitch_128
+xswn7 vinn vref bn7 s7 un7 vdda vssa vsub bitswitch_128
+xswp6 vinp vref bp6 s6 up6 vdda vssa vsub bitswitch_64
+xswn6 vinn vref bn6 s6 un6 vdda vssa vsub bitswitch_64
+xswp5 vinp vref bp5 s5 up5 vdda vssa vsub bitswitch_32
+xswn5 vinn vref bn5 s5 un5 vdda vssa vsub bitswitch_32
+xswp4 vinp vref bp4 s4 up4 vdda vssa vsub bitswitch_16
+xswn4 vinn vref bn4 s4 un4 vdda vssa vsub bitswitch_16
+xswp3 vinp vref bp3 s3 up3 vdda vssa vsub bitswitch_8
+xswn3 vinn vref bn3 s3 un3 vdda vssa vsub bitswitch_8
+xswp2 vinp vref bp2 s2 up2 vdda vssa vsub bitswitch_4
+xswn2 vinn vref bn2 s2 un2 vdda vssa vsub bitswitch_4
+xswp1 vinp vref bp1 s1 up1 vdda vssa vsub bitswitch_2
+xswn1 vinn vref bn1 s1 un1 vdda vssa vsub bitswitch_2
+xswp0 vinp vref bp0 s0 up0 vdda vssa vsub bitswitch_1
+xswn0 vinn vref bn0 s0 un0 vdda vssa vsub bitswitch_1
 * input and reference runs past all eleven switches of a half
 cwvinp vinp vsub 60f
 cwvinn vinn vsub 60f

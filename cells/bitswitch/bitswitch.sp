@@ -23,28 +23,28 @@ ru usrc u 50
 * weight 512
 rin9 vinsrc vin9 200
 rref9 vrefsrc vref9 50
-x9 vin9 vref9 out9 s u vdda vssa vsub bitswitch weight=512
+x9 vin9 vref9 out9 s u vdda vssa vsub bitswitch_512
 xc9 out9 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=512
 itest9 out9 0 0
 
 * weight 64
 rin6 vinsrc vin6 200
 rref6 vrefsrc vref6 50
-x6 vin6 vref6 out6 s u vdda vssa vsub bitswitch weight=64
+x6 vin6 vref6 out6 s u vdda vssa vsub bitswitch_64
 xc6 out6 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=64
 itest6 out6 0 0
 
 * weight 2
 rin1 vinsrc vin1 200
 rref1 vrefsrc vref1 50
-x1 vin1 vref1 out1 s u vdda vssa vsub bitswitch weight=2
+x1 vin1 vref1 out1 s u vdda vssa vsub bitswitch_2
 xc1 out1 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=2
 itest1 out1 0 0
 
 * weight 1
 rin0 vinsrc vin0 200
 rref0 vrefsrc vref0 50
-x0 vin0 vref0 out0 s u vdda vssa vsub bitswitch weight=1
+x0 vin0 vref0 out0 s u vdda vssa vsub bitswitch_1
 xc0 out0 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
 itest0 out0 0 0
 
