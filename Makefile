@@ -51,7 +51,7 @@ $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 	@test -s $@ || { echo "no $*.gds"; exit 1; }
 
 # every bitswitch slice from the one script, with its weight
-$(LAYOUT)/bitswitch_%.gds: cells/bitswitch/bitswitch_layout.tcl scripts/layout_primitives.tcl
+$(LAYOUT)/bitswitch_%.gds: cells/bitswitch/bitswitch_layout.tcl scripts/layout_primitives.tcl $(NETLIST)/bitswitch_%.spice
 	@mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/bitswitch_$*.mag $@
 	WEIGHT=$* LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
