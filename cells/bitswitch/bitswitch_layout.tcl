@@ -24,7 +24,7 @@ set groups {
 set ports {vin vref out s u vdda vssa}
 set probes {an ap rn rp gn}
 
-set finger_max 6.0
+set finger_max 10.0
 set edge 0.4
 set margin 0.4
 set unit_space 0.3
