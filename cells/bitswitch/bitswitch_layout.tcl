@@ -16,10 +16,10 @@ set narrow 6.3
 set groups {
     {n {MN10 MN3 MN9 MN11}}
     {p {MP10 MP11 MP3 MP9 MP8 MP6 MP2 MP7}}
-    {n {MN2 MN6 MN8 MN7 MNG MNI}}
-    {p {MP4 MP5 MPI}}
-    {n {MN4 MN12 MN5 MN1 MNR}}
-    {p {MP12 MPR MP1}}
+    {n {MN2 MN6 MN8 MN7 MNG MNR MNI}}
+    {p {MPI MPR MP4 MP5}}
+    {n {MN4 MN12 MN5 MN1}}
+    {p {MP12 MP1}}
 }
 set ports {vin vref out s u vdda vssa}
 set probes {an ap rn rp gn}
