@@ -13,7 +13,7 @@ plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for 
 
 A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s. While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range with it, so range may change together with start.
 
-The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter every converter bench as their extracted netlists. The other leaves are xschem schematics, and the levels above are SPICE with estimated wire loads.
+The capacitor DAC, the comparator and the bitswitch slices (one cell a group weight, bitswitch_512 to bitswitch_1) are drawn in Magic by Tcl scripts and enter every converter bench as their extracted netlists. The other leaves are xschem schematics, and the levels above are SPICE with estimated wire loads.
 
 ## Results
 
@@ -54,7 +54,7 @@ Other figures from the check run: the latency from the sampling instant to done 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
-| `make layout` | draws cdac and the comparator in Magic into build/layout |
+| `make layout` | draws cdac, the comparator and the ten bitswitch slices in Magic into build/layout |
 | `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
 | `make logic` | the self-checking bench around the model and the reset test on the synthesised netlist, printing failures, checks and unknowns |
 | `make logic-test` | the logic bench's own tests (also part of `make test`) |
