@@ -98,12 +98,15 @@ demo: netlists
 	  --log $(DEMO)/run.log --vref 0.9 --vddd 1.8
 
 # block benches of the switches and clocks at the three corners
-BLOCK_BENCHES := bitswitch topswitch phases
-blocks: netlists
+BLOCK_BENCHES := topswitch phases
+blocks: netlists layout
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in typical slow_cold fast_hot; do \
 	    signoff sim signoff/plumsar.toml $$bench --corner $$corner || exit 1; \
 	  done; \
+	done
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim signoff/bitswitch.toml bitswitch --corner $$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -184,6 +187,7 @@ gate-test: $(BUILD)/logic_synth/sar_logic.v
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/bitswitch.toml
 	signoff run signoff/plumsar.toml -j 48
 
 clean:

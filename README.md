@@ -55,7 +55,7 @@ Other figures from the check run: the latency from the sampling instant to done 
 |---|---|
 | `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
 | `make layout` | draws cdac, the comparator and the ten bitswitch slices in Magic into build/layout |
-| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
+| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml, signoff/bitswitch.toml and signoff/plumsar.toml |
 | `make logic` | the self-checking bench around the model and the reset test on the synthesised netlist, printing failures, checks and unknowns |
 | `make logic-test` | the logic bench's own tests (also part of `make test`) |
 | `make model-test` | the real-number model's own tests in Icarus and Tcl (also part of `make test`) |
