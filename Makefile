@@ -110,7 +110,7 @@ blocks: netlists layout
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	tclsh scripts/crossings.tcl doc/crossings.md
 
 # tolerance test of the whole-converter decks, outside CI: five quiet conversions
@@ -118,7 +118,7 @@ crossings: netlists
 # side by side, about 9 GB.
 TOLERANCE := $(BUILD)/tolerance
 CORNERS   := typical,slow_cold,fast_hot
-tolerance: netlists
+tolerance: netlists layout
 	@mkdir -p $(TOLERANCE)
 	signoff sim benches/tolerance.toml quiet_tight --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet_tight \
 	  > $(BUILD)/tolerance_tight.log 2>&1 & tight=$$!; \
