@@ -146,6 +146,36 @@ The offset sigma on the extracted comparator is 1.19 mV over 30 mismatch samples
 
 **Time step in the phases bench.** Its transient stopped with "Timestep too small" at a clock edge with a 20 ps maximum step and runs with 50 ps.
 
+## Drawn switches and clock phases
+
+The bitswitch is one schematic whose sizes follow its weight, and signoff ties one layout and one extraction to a cell name, so each weight is a cell of its own (design review R31). scripts/weight_netlist.tcl writes build/netlist/bitswitch_W.spice for W = 512 to 1 from xschem's netlist with every size a plain number, and cells/bitswitch/bitswitch_layout.tcl draws the slice of the weight in WEIGHT from that same netlist with the kit's device generators, so the layout follows the schematic. Every device is one row of fingers of at most 10 um, the rows sit in six groups of alternating wells with a substrate ring around each NMOS group and an n-well ring around each PMOS group, and every net runs on one metal3 track. The slices are 16.0 um (weight 512), 9.6, 7.2 and 6.6 um wide, and 6.3 um from weight 32 down, so a half's row of eleven slices (C10, C9 to C1, C0) is 83.5 um at pitch, the width of a cdac half, and 163.8 um tall. Under that pitch the out tracks of weights 512 to 64 lie under their own metal3 bus of the array, and those of the smaller weights need a channel of seven tracks, which the macro will draw. The 22 slices hold 828 MOSFETs against 638 in the schematic, because long fingers are split, and about 2,810 wiring capacitors.
+
+`signoff run signoff/bitswitch.toml` passes DRC in both decks and LVS for every slice, and the bitswitch bench on the extracted slices of weights 512, 64, 2 and 1 meets its three rows at every corner: the worst time constant is 0.964 ns (input branch of weight 512 at fast_hot, limit 3 ns), the smallest gap between branches 1.30 ns (slow_cold, at least 0.2 ns) and the worst leakage 0.018 LSB (fast_hot, at most 0.05). On the schematic the same bench gives 0.825 ns and 0.66 ns. The planted layout fault (tests/faults/bitswitch_vref_vssa_swapped.patch) exchanges the vref and vssa straps of the weight-64 slice, and LVS reports it. The other six weights are covered by DRC and LVS alone.
+
+topswitch (cells/topswitch/topswitch_layout.tcl) is drawn about its axis: the cross gates between topp and topn stand on it and the n half is the mirror image of the p half, so the extraction gives each top plate the same 1.676 fF to vref, 0.521 fF to trkb and 0.234 fF to trk to four digits. Only the trk inverter at one end breaks the symmetry, by under 0.1 %. phases (cells/phases/phases_layout.tcl) has its NMOS row on a vssa rail, its PMOS row under a vdda rail, and its delay resistor as the kit's res_high_po_0p35 from the generator, folded in two legs under the rows. topswitch is 12.5 um by 13.4 um (168 um²) with 8 MOSFETs, and phases 18.0 um by 14.7 um (263 um²) with 15 MOSFETs and the resistor. The device placement that both scripts use (device_at, metal2_column, ring_tap) joined the drawing primitives.
+
+The topswitch bench now drives trk through 50 ohm with a 0.5 ns edge and loads the top plates with the extracted comparator, and topswitch_injection takes 10 mismatch samples at typical (design review R26): -0.047 to +0.027 mV, sigma 0.027 mV, against ±0.3 mV. On the extraction the top plates settle to 0.44 mV of vref in 28.5 ns at typical, 97.3 ns at slow_cold and 16.6 ns at fast_hot, against the 280 ns of tracking. clkc falls 2.79 ns after clk at typical, 3.70 ns at slow_cold and 2.35 ns at fast_hot, and 2.5 to 3.1 ns at the nine crossings (`signoff run signoff/topswitch.toml` and `signoff run signoff/phases.toml`, and both benches at the crossings, extracted, before the merge).
+
+**clkc was late on the extraction.** With the schematic's 32 um delay resistor the extracted phases let clkc fall 4.05 to 4.1 ns after clk at slow_cold, over the 4 ns budget. The wiring puts about 6 fF on the RC node, and the same netlist without its wiring capacitors gave the schematic's 2.75 ns at typical, so the whole shift came from the wiring. The resistor is now 28 um in the schematic and the layout alike. The planted circuit fault (the resistor ten times short) patches both as well, and phases_clkc_early catches it at 0.70 ns.
+
+**The folded resistor's length is set by extraction.** The generator draws the folded res_high_po_0p35 with no contacts on its heads, so the script adds them, and the extracted length follows about 2 x leg - 4.03 um but not smoothly on the grid (a 16.005 um leg extracts as 28.155 um, a 16.01 um leg as 27.99 um). The leg was chosen by extraction.
+
+**m shares one mismatch draw.** Each DAC half of the topswitch bench is one MIM instance with m = 1024, which gave the whole half a single unit's mismatch. The kit's MIM model divides its mismatch by the square root of its mult parameter, so the bench passes mult = 1024 as well.
+
+**Wells by the devices they hold.** In the first slices every port was shorted to every other, because each ring followed the wrong group type and put the NMOS rows in n-wells. Each group's ring now follows its devices.
+
+**The diffusion from all its pieces.** The generator draws diffusion in pieces around the contacts. Taking one sliver as the bottom of the diffusion put straps and gate bars off their columns, with metal1 spacing errors. The script takes the lowest and highest of all pieces.
+
+**The generator remakes a cell of the same sizes.** LVS found 10 of 29 devices missing in every slice. A second call of the generator with the same sizes makes that cell again and drops the uses already placed, so each size is generated once and placed as often as needed.
+
+**Generated cells are named alike in every run.** The 128 slice's MPI came out at 75 um instead of 85 um, because the generator names its cells alike in every Magic run whatever the sizes, and the slices read their devices back from one shared folder. Each slice keeps its devices in its own folder now, and finger widths sit on the 0.01 um grid that the generator keeps.
+
+**Tracks in the narrow slices.** With the devices in four wells the 6.3 um slices needed ten tracks where eight fit. Six groups of alternating wells bring the largest number of nets that cross any height to eight.
+
+**Out wiring of the small slices.** With the branch devices spread over four wells, out carried about 10 fF in the slices of weights 1 and 2 against a unit of about 2 fF, which doubled the vref time constant (0.94 ns at slow_cold against 0.46 ns on the schematic). The transmission gates and the vssa device now stand together at the boundary of two wells, out carries 6 fF and the time constant is 0.76 ns.
+
+**What the drawn slices cost.** With cdac, the comparator and the slices extracted, the function deck at typical gave the same codes as before (740, 1023, 2, 1022, 0 and 367) at 73.1 uW against 61.6 uW with schematic slices, because the wiring of the driver nodes adds about 3.5 pF switched a conversion, and took 16 % more CPU time (`signoff sim signoff/plumsar.toml function --corner typical -j 1` on the bitswitch branch). The slices' rows are 163.8 um tall because each device takes a row of its own, and the n-wells of neighbouring slices come 0.27 um apart against the 1.27 um the rules need, so the macro must join or inset them.
+
 ## SAR logic
 
 **Cell count.** The first synthesis gave 136 cells, mostly from gating up and un during tracking. The SAR register now holds the tracking pattern of up itself, so up is the register, un is its complement outside tracking, and bit 7 doubles as the registered range. That gives 114 cells.
