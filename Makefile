@@ -6,6 +6,7 @@ XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BUILD       := build
 NETLIST     := $(BUILD)/netlist
+FLOW        := $(BUILD)/flow
 LEAVES      := cdac bitswitch topswitch comparator phases
 
 export PDK_ROOT PDK
@@ -18,7 +19,7 @@ all: demo
 
 .SECONDEXPANSION:
 
-netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES))) $(NETLIST)/sar_logic.spice
+netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
 # leaf cells from xschem; xschem needs a ~/.xschem even with an empty HOME
 $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
@@ -33,7 +34,7 @@ $(NETLIST)/%.spice: cells/$$*/$$*.sch $$(wildcard cells/$$*/*.sym)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT  := $(BUILD)/layout
 DRAWN   := cdac comparator
-layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN)))
+layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN))) $(FLOW)/sar_logic.gds
 
 $(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
 	@mkdir -p $(LAYOUT)
@@ -49,30 +50,34 @@ pictures: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/cdac.gds doc/cdac_layout.png 1200 680
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/comparator.gds doc/comparator_layout.png 900 600
 
-# SAR logic on the kit's standard cells
-$(BUILD)/logic_synth/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
-	@mkdir -p $(BUILD)
-	yosys -q -c scripts/synth.tcl > $(BUILD)/synth.log 2>&1 || { tail -20 $(BUILD)/synth.log; exit 1; }
+# routed SAR logic: the kit's stock OpenROAD flow writes its layout, CDL and
+# gate-level netlist into build/flow, on every core unless FLOW_CORES says less
+FLOW_CORES  ?= $(shell nproc)
+FLOW_INPUTS := rtl/sar_logic.sv scripts/flow.tcl \
+  $(addprefix flow/,config.mk sar_logic.sdc padding.tcl waveform.tcl report.tcl pin_metal.py)
 
-$(NETLIST)/sar_logic.spice: $(BUILD)/logic_synth/sar_logic.v scripts/verilog_to_spice.tcl
-	tclsh scripts/verilog_to_spice.tcl -lib $(CELLS_SPICE) -o $@ $<
+$(FLOW)/sar_logic.gds: $(FLOW_INPUTS)
+	tclsh scripts/flow.tcl --work $(FLOW) --cores $(FLOW_CORES)
 
-# stock OpenROAD flow of the logic at the slow and fast Liberty corners
-flow:
-	tclsh scripts/flow.tcl --work $(BUILD)/flow
+$(FLOW)/sar_logic.v $(FLOW)/sar_logic.cdl: $(FLOW)/sar_logic.gds ;
 
-# self-checking bench around the model and the reset test on the netlist, as the logic bench runs them
-logic: $(BUILD)/logic_synth/sar_logic.v
+# setup and hold slack at the slow and fast Liberty corners, routing and antenna violations
+flow: $(FLOW)/sar_logic.gds
+	tclsh scripts/flow.tcl --read $(FLOW)
+
+# self-checking bench around the model and the reset test on the routed netlist, as the logic bench runs them
+logic: $(FLOW)/sar_logic.gds
 	tclsh scripts/logic_bench.tcl --work $(BUILD)/logic
 
 # one conversion in each range at typical
 DEMO := $(BUILD)/demo
-demo: netlists
+demo: netlists $(FLOW)/sar_logic.cdl
 	@mkdir -p $(DEMO)
 	{ echo "* plumsar demo at typical"; \
 	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
 	  echo ".include $(CELLS_SPICE)"; \
 	  for cell in $(LEAVES); do echo ".include $(abspath $(NETLIST))/$$cell.spice"; done; \
+	  echo ".include $(abspath $(FLOW))/sar_logic.cdl"; \
 	  echo ".param vdd=1.8 vddd=1.8 vref=0.9"; \
 	  echo ".temp 27"; \
 	  sed -e 1d -e 's#^\.include plumsar_bench.spice#.include $(abspath benches)/plumsar_bench.spice#' benches/demo.sp; \
@@ -153,11 +158,11 @@ rtl-test:
 	iverilog -g2012 -Wno-timescale -o $(BUILD)/rtl/sar_logic_tb.vvp tests/rtl/sar_logic_tb.sv rtl/sar_logic.sv
 	vvp -n $(BUILD)/rtl/sar_logic_tb.vvp
 
-# the same testbench on the synthesised netlist
+# the same testbench on the routed netlist
 CELLS_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
-gate-test: $(BUILD)/logic_synth/sar_logic.v
+gate-test: $(FLOW)/sar_logic.v
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL \
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 \
 	  -o $(BUILD)/rtl/sar_logic_gate.vvp tests/rtl/sar_logic_tb.sv $< \
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp

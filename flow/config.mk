@@ -14,6 +14,9 @@ export SLOW_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Detailed routing seed, fixed so that every clone routes the same layout
+export OR_SEED = 1
+
 # Cells
 # Keep the clock delay buffers out: the port buffering took them, and they are
 # delay cells. Hold repair still has the dlygate cells.

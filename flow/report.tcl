@@ -1,6 +1,10 @@
-# Timing and antenna report of the routed sar_logic, run by the stock flow's make run
+# Timing and antenna report of the routed sar_logic, and its whole netlist, run by the stock flow's make run
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
+
+# Gate-level netlist with the fill and tap cells, which 6_final.v leaves out
+write_verilog $::env(FLOW_NETLIST)
+
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
 

@@ -5,7 +5,6 @@ namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {slow fast}
     variable checks {setup max hold min}
-    variable cores 2
 }
 
 # Report sections
@@ -157,59 +156,110 @@ proc flow::read_text {path} {
 }
 
 # Stock flow
-# A finished run is never reused: the work folder is cleared first, so a
-# figure always comes from this run's layout.
-proc flow::run {work} {
+# The work folder is cleared first, so no product of an older run survives
+# a failed step. The routed layout, its CDL and its whole gate-level netlist
+# are copied to the work folder, the layout last, since make takes it as the
+# mark of a finished run.
+proc flow::run {work cores} {
     variable root
-    variable cores
     global env
     foreach name {FLOW_HOME PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set"
         }
     }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "cores must be a positive count, not '$cores'"
+    }
     file mkdir $work
     set work [file normalize $work]
-    foreach folder {logs objects reports results} {
-        file delete -force [file join $work $folder]
+    foreach name {logs objects reports results timing.rpt sar_logic.v sar_logic.cdl sar_logic.gds} {
+        file delete -force [file join $work $name]
     }
-    set report [file join $work timing.rpt]
-    file delete $report
+    set results [results $work]
+    set netlist [file join $work sar_logic.v]
     set make [list make -f [file join $env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=$cores]
     set log [file join $work flow.log]
+    close [open $log w]
     set start [clock milliseconds]
-    foreach step [list finish [list run RUN_SCRIPT=[file join $root flow report.tcl] FLOW_REPORT=$report]] {
+    foreach step [list finish [file join $results 6_final.cdl] \
+        [list run RUN_SCRIPT=[file join $root flow report.tcl] FLOW_REPORT=[file join $work timing.rpt] \
+            FLOW_NETLIST=$netlist.tmp]] {
         if {[catch {exec {*}$make {*}$step >>& $log} message]} {
             error "make $step failed ($message); see $log"
         }
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    check_sdc [read_text [file join $work results sky130hd sar_logic base 6_final.sdc]]
-    set drc [file join $work reports sky130hd sar_logic base 5_route_drc.rpt]
-    return [list $report $drc $seconds]
+    check_sdc [read_text [file join $results 6_final.sdc]]
+    file rename $netlist.tmp $netlist
+    file copy [file join $results 6_final.cdl] [file join $work sar_logic.cdl]
+    set layout [file join $work sar_logic.gds]
+    if {[catch {exec klayout -zz -r [file join $root flow pin_metal.py] \
+            -rd source=[file join $results 6_final.gds] -rd target=$layout.tmp.gds >>& $log} message]} {
+        error "drawing the pins failed ($message); see $log"
+    }
+    file rename $layout.tmp.gds $layout
+    return $seconds
+}
+
+proc flow::results {work} {
+    file join $work results sky130hd sar_logic base
+}
+
+# Timing report and routing report of a run
+proc flow::reports {work} {
+    list [file join $work timing.rpt] [file join $work reports sky130hd sar_logic base 5_route_drc.rpt]
+}
+
+# Finished run
+# A run older than its sources is refused, so the figures always belong to
+# the layout that the converter benches simulate.
+proc flow::finished {work} {
+    variable root
+    if {[file pathtype $work] ne "relative"} {
+        error "give the work folder relative to the project, as make names it"
+    }
+    set layout [file join $work sar_logic.gds]
+    if {![file isfile [file join $root $layout]]} {
+        error "no routed layout $layout; run make $layout"
+    }
+    if {[catch {exec make -s -q -C $root $layout}]} {
+        error "$layout is older than its sources; run make $layout"
+    }
+    set work [file join $root $work]
+    check_sdc [read_text [file join [results $work] 6_final.sdc]]
+    reports $work
 }
 
 proc flow::main {argv} {
-    set work build/flow
-    set report ""
-    set drc ""
+    set usage "usage: flow.tcl --work DIR \[--cores N\] | --read DIR | --report TIMING --drc ROUTING"
+    set options {}
     foreach {option value} $argv {
-        switch -- $option {
-            --work {set work $value}
-            --report {set report $value}
-            --drc {set drc $value}
-            default {error "usage: flow.tcl \[--work DIR\] | --report TIMING --drc ROUTING"}
+        if {$option ni {--work --cores --read --report --drc} || $value eq ""} {
+            error $usage
         }
+        dict set options $option $value
     }
     if {[llength $argv] % 2} {
-        error "usage: flow.tcl \[--work DIR\] | --report TIMING --drc ROUTING"
+        error $usage
     }
     set seconds ""
-    if {$report eq "" && $drc eq ""} {
-        lassign [run $work] report drc seconds
-    } elseif {$report eq "" || $drc eq ""} {
-        error "--report and --drc go together"
+    if {[dict exists $options --work]} {
+        set cores [expr {[dict exists $options --cores] ? [dict get $options --cores] : [exec nproc]}]
+        set work [dict get $options --work]
+        set seconds [run $work $cores]
+        lassign [reports $work] report drc
+    } elseif {[dict exists $options --read]} {
+        lassign [finished [dict get $options --read]] report drc
+    } elseif {[dict exists $options --report] || [dict exists $options --drc]} {
+        if {![dict exists $options --report] || ![dict exists $options --drc]} {
+            error "--report and --drc go together"
+        }
+        set report [dict get $options --report]
+        set drc [dict get $options --drc]
+    } else {
+        error $usage
     }
     set figures [figures [read_text $report] [read_text $drc]]
     if {$seconds ne ""} {

@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# logic bench: the self-checking bench around plumsar_model and the reset test on the synthesised sar_logic
+# logic bench: the self-checking bench around plumsar_model and the reset test on the routed sar_logic
 
 namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable params tests/cases/model_ideal.params
-    variable netlist build/logic_synth/sar_logic.v
+    variable netlist build/flow/sar_logic.v
+    variable layout build/flow/sar_logic.gds
     # start, range and comp held through and after reset
     variable held {{0 0 0} {1 1 1} {0 1 0} {1 0 1}}
 }
@@ -69,6 +70,9 @@ proc logic_bench::unknowns {work netlist} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
     }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
     set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
     set vvp [file join $work reset.vvp]
     compile $vvp -DFUNCTIONAL -DUNIT_DELAY=#1 [file join $root benches logic reset_tb.sv] $netlist \
@@ -90,10 +94,8 @@ proc logic_bench::main {argv} {
     variable root
     variable params
     variable netlist
+    variable layout
     global env
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
     set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
     foreach {option value} $argv {
         switch -- $option {
@@ -103,10 +105,11 @@ proc logic_bench::main {argv} {
     }
     file mkdir $work
 
-    # The reset test runs on the netlist of the RTL in this tree
+    # The reset test runs on the routed netlist of the RTL in this tree, which
+    # make builds before the sign-off; a run older than the RTL is refused.
     cd $root
-    if {[catch {exec make -s $netlist 2>@1} message]} {
-        error "synthesis failed: $message"
+    if {![file isfile $layout] || [catch {exec make -s -q $layout}]} {
+        error "the routed logic is missing or older than its sources; run make $layout"
     }
 
     lassign [conversions $work [file join $root $params]] failures checks

@@ -162,4 +162,20 @@ test flow-half-arguments {a timing report without its routing report fails} -bod
     exec [info nameofexecutable] $script --report [file join $cases flow_timing.rpt]
 } -returnCodes error -match glob -result {*go together*}
 
+# Finished run
+
+test flow-read-missing {a run that was never made fails} -body {
+    flow::finished build/no_such_flow
+} -returnCodes error -match glob -result {no routed layout build/no_such_flow/sar_logic.gds*}
+
+test flow-read-absolute {a work folder that make cannot name fails} -body {
+    flow::finished [file normalize build/flow]
+} -returnCodes error -match glob -result {give the work folder relative*}
+
+test flow-cores {a count of cores that is not a count fails before the flow starts} -body {
+    set env(FLOW_HOME) nokit
+    set env(PDK_ROOT) nokit
+    flow::run [file join [temporaryDirectory] flow_cores] none
+} -returnCodes error -result {cores must be a positive count, not 'none'}
+
 cleanupTests

@@ -1,4 +1,4 @@
-# Tests of the logic bench: its figure parser, the reset test on the synthesised netlist and on one with a flop left unreset
+# Tests of the logic bench: its figure parser, the reset test on the routed netlist and on one with a flop left unreset
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -14,18 +14,22 @@ set work [file join $scratch run]
 file mkdir $work [file join $scratch files]
 configure -tmpdir [file join $scratch files]
 
-set netlist [file join $root build logic_synth sar_logic.v]
-exec make -s -C $root build/logic_synth/sar_logic.v 2>@1
+set netlist [file join $root build flow sar_logic.v]
+exec make -s -C $root build/flow/sar_logic.gds 2>@1
 
 # The netlist with the data[0] flop swapped for one without reset
 proc unreset_netlist {} {
     set text [logic_bench::read_text $::netlist]
-    set count [regsub {sky130_fd_sc_hd__dfrtp_1( \S+ \([^;]*\.Q\(\\data\[0\] \)),\s*\.RESET_B\(rst_n\)\s*\);} \
-        $text "sky130_fd_sc_hd__dfxtp_1\\1\n  );" text]
-    if {$count != 1} {
+    if {[regexp -indices {sky130_fd_sc_hd__dfrtp_1 \\data\[0\]\S*\s*\([^;]*\);} $text span] != 1} {
         error "the data\[0\] flop was not found in $::netlist"
     }
-    makeFile $text unreset.v
+    set flop [string range $text {*}$span]
+    if {[regsub {\.RESET_B\([^)]*\)(,\s*)?} $flop {} flop] != 1} {
+        error "the data\[0\] flop has no reset pin"
+    }
+    regsub {,\s*\);$} $flop {);} flop
+    set flop [string map {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfxtp_1} $flop]
+    makeFile [string replace $text {*}$span $flop] unreset.v
 }
 
 # Parser
@@ -56,7 +60,7 @@ test figure-prefix {a longer name that starts with the figure's is not the figur
 
 # Reset test
 
-test reset-clean {every output of the synthesised netlist is known after reset} -body {
+test reset-clean {every output of the routed netlist is known after reset} -body {
     logic_bench::unknowns $work $netlist
 } -result 0
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of sar_logic, on the RTL or (GATE_LEVEL) on the synthesised netlist
+// Self-checking testbench of sar_logic, on the RTL or on the routed netlist
 `timescale 1ns / 1ps
 
 module sar_logic_tb;
@@ -15,27 +15,7 @@ module sar_logic_tb;
   logic [10:0] s, up, un;
   logic [9:0]  data;
 
-`ifdef GATE_LEVEL
-  // Yosys splits the ports into escaped single-bit names
-  sar_logic dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .range(range), .comp(comp),
-    .trkt(trkt), .cmp_en(cmp_en), .done(done),
-    .\s[10] (s[10]), .\s[9] (s[9]), .\s[8] (s[8]), .\s[7] (s[7]),
-    .\s[6] (s[6]), .\s[5] (s[5]), .\s[4] (s[4]), .\s[3] (s[3]),
-    .\s[2] (s[2]), .\s[1] (s[1]), .\s[0] (s[0]),
-    .\up[10] (up[10]), .\up[9] (up[9]), .\up[8] (up[8]), .\up[7] (up[7]),
-    .\up[6] (up[6]), .\up[5] (up[5]), .\up[4] (up[4]), .\up[3] (up[3]),
-    .\up[2] (up[2]), .\up[1] (up[1]), .\up[0] (up[0]),
-    .\un[10] (un[10]), .\un[9] (un[9]), .\un[8] (un[8]), .\un[7] (un[7]),
-    .\un[6] (un[6]), .\un[5] (un[5]), .\un[4] (un[4]), .\un[3] (un[3]),
-    .\un[2] (un[2]), .\un[1] (un[1]), .\un[0] (un[0]),
-    .\data[9] (data[9]), .\data[8] (data[8]), .\data[7] (data[7]), .\data[6] (data[6]),
-    .\data[5] (data[5]), .\data[4] (data[4]), .\data[3] (data[3]), .\data[2] (data[2]),
-    .\data[1] (data[1]), .\data[0] (data[0])
-  );
-`else
   sar_logic dut (.*);
-`endif
 
   always #(PERIOD / 2) clk = ~clk;
 
