@@ -31,12 +31,10 @@ proc skew_deck::main {arguments} {
 
     copy [file join $root spice plumsar.spice] [file join $folder plumsar.spice] \
         "spice/plumsar.spice, with the logic's clock behind clock_delay" [list \
-        ".include ../build/netlist/sar_logic.spice" \
-        ".include [file join $root build netlist sar_logic.spice]" \
         ".include cdac_routes.spice" \
         ".include [file join $root spice cdac_routes.spice]\n.include [file join $root benches skew_clock.spice]" \
-        "xlogic clk rst_n start range comp trkt cmp_en" \
-        "xclockdelay clk clk_logic vddd vssd clock_delay\nxlogic clk_logic rst_n start range comp trkt cmp_en"]
+        "xlogic clk cmp_en comp data0 data1 data2 data3 data4 data5 data6 data7 data8 data9" \
+        "xclockdelay clk clk_logic vddd vssd clock_delay\nxlogic clk_logic cmp_en comp data0 data1 data2 data3 data4 data5 data6 data7 data8 data9"]
 
     copy [file join $root benches plumsar_bench.spice] [file join $folder plumsar_bench.spice] \
         "benches/plumsar_bench.spice, around the copy of the top level" [list \

@@ -1,6 +1,5 @@
 * plumsar top level: 10-bit 1 MS/s differential SAR ADC macro
 
-.include ../build/netlist/sar_logic.spice
 .include cdac_routes.spice
 
 .subckt plumsar vinp vinn vref vdda vssa vddd vssd clk rst_n start range
@@ -23,12 +22,11 @@ rdecapd vddd vddd_dc 6
 xdecapr vref_dc vssa sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=10
 rdecapr vref vref_dc 1
 
-* SAR logic on vddd
-xlogic clk rst_n start range comp trkt cmp_en
-+ s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
-+ up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ un10 un9 un8 un7 un6 un5 un4 un3 un2 un1 un0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done vddd vssd vsub sar_logic
+* SAR logic on vddd, routed, with its substrate taps on vssd
+xlogic clk cmp_en comp data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
++ done range rst_n s0 s10 s1 s2 s3 s4 s5 s6 s7 s8 s9 start trkt
++ un0 un10 un1 un2 un3 un4 un5 un6 un7 un8 un9
++ up0 up10 up1 up2 up3 up4 up5 up6 up7 up8 up9 vssd vddd sar_logic
 * select lines run about 100 um from the logic to the switch drivers
 cws10 s10 vsub 8f
 cwup10 up10 vsub 8f

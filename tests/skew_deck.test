@@ -35,13 +35,13 @@ test bench-copy {the bench copy includes the copy of the top level, and the deck
 } -result {{{.include plumsar.spice}} {{.include plumsar_bench.spice}}}
 
 test product-unchanged {the product's top level still clocks the logic from its pin} -body {
-    llength [lsearch -all -regexp [lines_of [file join $root spice plumsar.spice]] {^xlogic clk rst_n }]
+    llength [lsearch -all -regexp [lines_of [file join $root spice plumsar.spice]] {^xlogic clk cmp_en }]
 } -result 1
 
 test missing-line {a source without the line to replace fails} -body {
     set source [makeFile "* title\nxother a b c\n" top.spice]
-    skew_deck::copy $source [file join $scratch out.spice] "a test" {"xlogic clk rst_n start range comp trkt cmp_en" "x"}
-} -returnCodes error -match glob -result {*holds 0 lines 'xlogic clk rst_n start range comp trkt cmp_en', not one}
+    skew_deck::copy $source [file join $scratch out.spice] "a test" {"xlogic clk cmp_en comp" "x"}
+} -returnCodes error -match glob -result {*holds 0 lines 'xlogic clk cmp_en comp', not one}
 
 test no-folder {without a folder the generator fails} -body {
     skew_deck::main {}
