@@ -173,6 +173,7 @@ gate-test: $(FLOW)/sar_logic.v
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/sar_logic.toml
 	signoff run signoff/plumsar.toml -j 48
 
 clean:

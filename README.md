@@ -13,7 +13,7 @@ plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for 
 
 A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s. While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range with it, so range may change together with start.
 
-The capacitor DAC and the comparator are drawn in Magic by Tcl scripts and enter every converter bench as their extracted netlists. The other leaves are xschem schematics, and the levels above are SPICE with estimated wire loads.
+The capacitor DAC and the comparator are drawn in Magic by Tcl scripts, the logic is placed and routed by the kit's stock OpenROAD flow, and all three enter every converter bench as their extracted netlists. The other leaves are xschem schematics, and the levels above are SPICE with estimated wire loads.
 
 ## Results
 
@@ -40,7 +40,7 @@ doc/datasheet.md gives every row per corner with its view and run, power by supp
 | flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | met |
 | logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions | met |
-| logic_reset: unknown output bits of the synthesised netlist after reset | 0 | 0 | met |
+| logic_reset: unknown output bits of the routed netlist after reset | 0 | 0 | met |
 | agreement_normal, agreement_extended: model code less transistor code on the dc inputs, same run | ±1 LSB | 0 to +1 LSB at typical and fast_hot, -1 to +1 at slow_cold (normal); -1 to 0 at typical and 0 at fast_hot, -1 to +1 at slow_cold (extended) | met |
 
 Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.66 ns apart and settle with time constants under 0.82 ns, the top plates settle in 89 ns of the tracking time, and clkc falls 2.4 to 3.65 ns after the capturing clk edge (check run above). doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
@@ -53,10 +53,10 @@ Other figures from the check run: the latency from the sampling instant to done 
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist from source (xschem leaves, Yosys synthesis of the logic and its SPICE netlist) and converts one input in each range at typical, printing the codes |
-| `make layout` | draws cdac and the comparator in Magic into build/layout |
-| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the synthesised netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/plumsar.toml |
-| `make logic` | the self-checking bench around the model and the reset test on the synthesised netlist, printing failures, checks and unknowns |
+| `make` | builds every netlist from source (xschem leaves and the routed logic) and converts one input in each range at typical, printing the codes |
+| `make layout` | draws cdac and the comparator in Magic into build/layout, and routes the logic into build/flow |
+| `make test` | runs the project's own tests (Tcl unit tests, the RTL testbench and the same testbench on the routed netlist), then `signoff run` on signoff/cdac.toml, signoff/comparator.toml, signoff/sar_logic.toml and signoff/plumsar.toml |
+| `make logic` | the self-checking bench around the model and the reset test on the routed netlist, printing failures, checks and unknowns |
 | `make logic-test` | the logic bench's own tests (also part of `make test`) |
 | `make model-test` | the real-number model's own tests in Icarus and Tcl (also part of `make test`) |
 | `make blocks` | the switch and clock benches at the three corners |
@@ -64,7 +64,7 @@ Other figures from the check run: the latency from the sampling instant to done 
 | `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
 | `make linearity` | DNL and INL over every code and a 32,768-point spectrum of each range on the model at typical, written to doc/linearity.md with its plots (outside CI; the plots need matplotlib in PLOT_PYTHON) |
 | `make skew` | the function deck at fast_hot with the logic clocked 2 ns behind the pin's clk, from a generated copy of the top level in build/skew_deck, and the delay's own deck (outside CI) |
-| `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow, printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
+| `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow (layout, CDL and gate-level netlist, on `nproc` cores unless FLOW_CORES is set), printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
 | `make pictures` | the layout pictures in doc/ |
 
 `signoff` is the project's sign-off command and is needed for `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of signoff/pending are open it ends with SIGNOFF OPEN.
@@ -95,9 +95,9 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 | cells/ | one folder a leaf cell (cdac, bitswitch, topswitch, comparator, phases) with its xschem schematic and, for a drawn cell, its Magic layout script |
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog, and plumsar_model, the real-number model that runs around it |
-| flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic |
+| flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic, and the transistor bench of the routed logic |
 | benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test, the clock skew deck and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
-| scripts/ | Yosys synthesis, the netlist converter and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
+| scripts/ | the flow script and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs written here (tests/cases) and written by tools (tests/fixtures), and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review, design notes, crossings, tolerance and linearity tables, layout and linearity pictures |
