@@ -104,7 +104,7 @@ crossings: netlists
 # side by side, about 9 GB.
 TOLERANCE := $(BUILD)/tolerance
 CORNERS   := typical,slow_cold,fast_hot
-tolerance: netlists
+tolerance: netlists layout
 	@mkdir -p $(TOLERANCE)
 	signoff sim benches/tolerance.toml quiet_tight --corner $(CORNERS) -j 3 --out $(TOLERANCE)/quiet_tight \
 	  > $(BUILD)/tolerance_tight.log 2>&1 & tight=$$!; \
