@@ -2,7 +2,7 @@
 
 namespace eval crossings {
     variable configuration benches/crossings.toml
-    variable benches {cdac bitswitch topswitch phases offset noise}
+    variable benches {cdac bitswitch topswitch phases selects offset noise}
 }
 
 # Figures and rows of one `signoff sim` run, from what it printed
