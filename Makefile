@@ -68,8 +68,9 @@ pictures: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py doc/comparator_layout.png 900 600 $(LAYOUT)/comparator.gds
 
 # routed SAR logic: the kit's stock OpenROAD flow writes its layout, CDL and
-# gate-level netlist into build/flow, on every core unless FLOW_CORES says less
-FLOW_CORES  ?= $(shell nproc)
+# gate-level netlist into build/flow, on two cores on every machine, the setting
+# on which clones were shown to route alike
+FLOW_CORES  ?= 2
 FLOW_INPUTS := rtl/sar_logic.sv scripts/flow.tcl \
   $(addprefix flow/,config.mk sar_logic.sdc padding.tcl waveform.tcl report.tcl pin_metal.py)
 

@@ -22,6 +22,12 @@ export OR_SEED = 1
 # delay cells. Hold repair still has the dlygate cells.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
 
+# Clock tree
+# Five clkbuf_16 for 31 flops drew a quarter of vddd's power and held 200 of the
+# logic's transistors, which every converter run simulates. clkbuf_8 costs 24 ps of
+# setup slack at the slow corner.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
