@@ -198,9 +198,9 @@ gate-test: $(FLOW)/sar_logic.v
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/rtl/sar_logic_gate.vvp
 
-# Every run of the spec starts at once, so the ripple decks do not queue behind the
-# 30 offset samples and the longest runs share the cores from the start. The ten
-# whole-converter runs hold about 15 GB.
+# One run a core. With every run started at once, the whole sign-off of c678db9
+# took 152 CPU minutes on two cores against 121 on eight.
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlists layout
 	signoff run signoff/cdac.toml
 	signoff run signoff/comparator.toml
@@ -208,7 +208,7 @@ signoff: netlists layout
 	signoff run signoff/phases.toml
 	signoff run signoff/bitswitch.toml
 	signoff run signoff/sar_logic.toml
-	signoff run signoff/plumsar.toml -j 48
+	signoff run signoff/plumsar.toml -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf $(BUILD)
