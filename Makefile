@@ -63,9 +63,11 @@ $(LAYOUT)/bitswitch_%.gds: cells/bitswitch/bitswitch_layout.tcl scripts/layout_p
 
 # pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3
-pictures: $(LAYOUT)/cdac.gds $(LAYOUT)/comparator.gds scripts/layout_png.py
+pictures: layout scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py doc/cdac_layout.png 1200 680 $(LAYOUT)/cdac.gds
 	$(PYTHON_EXE) scripts/layout_png.py doc/comparator_layout.png 900 600 $(LAYOUT)/comparator.gds
+	$(PYTHON_EXE) scripts/layout_png.py doc/leaves_layout.png 1200 500 \
+	  $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(SLICES) topswitch phases)) $(FLOW)/sar_logic.gds
 
 # routed SAR logic: the kit's stock OpenROAD flow writes its layout, CDL and
 # gate-level netlist into build/flow, on two cores on every machine, the setting
