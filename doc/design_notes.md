@@ -178,6 +178,8 @@ The topswitch bench now drives trk through 50 ohm with a 0.5 ns edge and loads t
 
 ## SAR logic
 
+The entries up to the netlist converter's belong to our own synthesis (scripts/synth.tcl), which served the converter benches until the routed netlist of the stock flow took its place (Logic flow, below). It and scripts/verilog_to_spice.tcl are retired.
+
 **Cell count.** The first synthesis gave 136 cells, mostly from gating up and un during tracking. The SAR register now holds the tracking pattern of up itself, so up is the register, un is its complement outside tracking, and bit 7 doubles as the registered range. That gives 114 cells.
 
 **Unknown pin directions in Yosys.** check saw every output as undriven until the kit's Liberty was read with `read_liberty -lib` before elaboration.
@@ -188,7 +190,7 @@ The topswitch bench now drives trk through 50 ohm with a 0.5 ns edge and loads t
 
 **The netlist depended on the folder of the checkout.** The same commit gave two logic netlists in two clones (61.625 and 61.644 uW of converter power in two check runs). Synthesised in four folders, it gave two different netlists, which differed only in which output port each of the buffers of s was fed from. Yosys's dumps after each step of scripts/synth.tcl were the same text up to `splitnets -ports`, which left the new bit wires in a different order; the order follows the internal indices of their names, and those depend on what was allocated before. A `sort` right after `splitnets -ports` gives the same netlist in all four folders (one of them six levels deep). Function is unchanged (`make gate-test`: 269,642 checks passed).
 
-**The converter's netlist of the logic stays with scripts/verilog_to_spice.tcl.** Yosys's own write_spice was tried on the synthesised netlist with Yosys 0.69. It takes each cell's pin order from the cell's module in the design, and no file of the kit gives the SPICE order: the kit's Verilog models put the output first and the supplies in another order (mux2_1 is X, A0, A1, S, VPWR, VGND, VPB, VNB against the SPICE subcircuit's A0 A1 S VGND VNB VPB VPWR X), and the Liberty views have no supply pins. It therefore needed blackbox modules written from the kit's SPICE library by a script of its own, the four supply pins of all 114 cells joined to new ports with `connect -port` one by one (the cell list passed to Tcl through a file, since `select -list` returns nothing there), and it then wrote the top module's instances with no .subckt line around them, its bit ports as s_0_ and the tie cell's open output as _NC0. Every step that the converter does had to be added back around write_spice, so the converter, which reads the kit's pin order from the same SPICE library and has its own tests (tests/verilog_to_spice.test), reads simpler and stays.
+**The converter's netlist of the logic stayed with scripts/verilog_to_spice.tcl.** Yosys's own write_spice was tried on the synthesised netlist with Yosys 0.69. It takes each cell's pin order from the cell's module in the design, and no file of the kit gives the SPICE order: the kit's Verilog models put the output first and the supplies in another order (mux2_1 is X, A0, A1, S, VPWR, VGND, VPB, VNB against the SPICE subcircuit's A0 A1 S VGND VNB VPB VPWR X), and the Liberty views have no supply pins. It therefore needed blackbox modules written from the kit's SPICE library by a script of its own, the four supply pins of all 114 cells joined to new ports with `connect -port` one by one (the cell list passed to Tcl through a file, since `select -list` returns nothing there), and it then wrote the top module's instances with no .subckt line around them, its bit ports as s_0_ and the tie cell's open output as _NC0. Every step that the converter does had to be added back around write_spice, so the converter, which read the kit's pin order from the same SPICE library, read simpler and stayed until the routed logic's CDL replaced both.
 
 **Redirection in ngspice control code.** `>` inside `let` and `if` is read as output redirection. Decks use `gt`, `lt` and `ne`.
 
@@ -205,7 +207,24 @@ The constraints (flow/sar_logic.sdc) take clk at 62.5 ns with the 45 % high phas
 | hold slack of comp | 1.851 ns | 1.874 ns |
 | routing DRC and antenna violations | 0 and 0 | |
 
-These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which met the five flow rows and took 191 s for the whole flow on 2 cores. The stock synthesis gives 127 cells against the 114 of scripts/synth.tcl, and the routed block holds 173 cells (port and clock buffers and three hold buffers added) on a die of 71.6 um square. The transistor netlist of the converter benches still comes from scripts/synth.tcl, so the routed logic is not the netlist that the converter simulations run.
+These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which met the five flow rows and took 191 s for the whole flow on 2 cores. The stock synthesis gives 127 cells against the 114 of scripts/synth.tcl, and the routed block holds 173 cells (port and clock buffers and three hold buffers added) on a die of 71.6 um square. At that time the converter benches still simulated the netlist of scripts/synth.tcl, so the routed logic was not the netlist that the converter ran (design review R23). The next section makes it the one netlist.
+
+**One netlist of the logic.** `make layout` runs the flow into build/flow before anything simulates the logic, with the routing seed fixed (OR_SEED 1) and on two cores on every machine, and leaves the routed GDS with its pins drawn in metal, the routed netlist as CDL (6_final.cdl of write_cdl) and as Verilog with its fill and tap cells, and the timing report. signoff/sar_logic.toml takes the GDS as the logic's layout and the CDL as its schematic, so the logic is extracted like any drawn leaf, with its drawn junction areas and wiring, and every converter bench, the gate-level test, the reset test and the flow bench (`scripts/flow.tcl --read build/flow`, which refuses a run older than its sources) use that one netlist. Runs on one and two cores and a clone in another folder gave the same DEF, CDL, netlist, timing report and GDS. The routed logic holds 173 cells, 447 fill and 52 tap cells and no decap cell, because the stock fill list of sky130hd holds fill cells alone (design review R32). Its extraction holds 1,906 MOSFETs with the clock tree below, against 1,441 in the old netlist, and about 6,900 wiring capacitors, on 5,133 um². In the extraction the substrate under the logic is one node with vssd, so the logic's NMOS bodies sit on vssd and xlogic has no vsub pin. Logic current now reaches the comparator's bodies only through vssd and the 5 ohm estimate rsubd, as it will once the macro is drawn.
+
+The logic's own row, logic_select_delay, reads the latest s, up or un edge at a bitswitch driver input after each rising clk edge of one conversion in each range on the extracted logic alone (flow/selects.sp, clk and inputs through 50 ohm with 0.5 ns edges, each select loaded with the bitswitch inputs it drives and its 8 fF route). The budget is 3.5 ns, what a 62.5 ns trial leaves after 31 ns for the decision and 28 ns for the DAC at slow_cold, the same as the 59 ns output delay of the flow's constraints. It read 1.59 ns at typical, 2.37 ns at slow_cold and 1.29 ns at fast_hot (`signoff run signoff/sar_logic.toml` on the logic branch, clock tree of clkbuf_16), and a run with a 20 ps maximum step gave 1.60 ns against 1.59 ns.
+
+**The routed pins were drawn on the pin layer alone.** The stock stream-out writes each DEF pin on datatype 16 only, which is no metal, and the detailed router stopped the wires of 13 pins up to 0.46 um inside the die edge. Their labels sat on no metal, and LVS found 896 nets in the layout against 883 in the CDL. flow/pin_metal.py copies each pin shape of the top cell onto its drawing layer, so every pin is metal out to the die edge, and LVS and DRC in both decks are clean.
+
+**The routed logic doubled the converter's run time and quadrupled vddd's power.** With the extracted logic the function deck took 296 s of analysis time at typical against 151 s with the old netlist, run side by side on a quiet machine, with 20 % more time points at 11.7 ms a point against 7.1 ms, and vddd drew 59.9 uW against 14.9 uW (function deck, typical, on the logic branch). The old netlist had neither junction areas nor wiring, and the stock clock tree put five clkbuf_16 on 31 flops. Smaller clock buffers were tried:
+
+| clock buffer | MOSFETs | setup slack, slow corner | |
+|---|---|---|---|
+| clkbuf_16 (stock) | 2,008 | 0.183 ns | |
+| clkbuf_8 | 1,906 | 0.159 ns | kept: vddd 51.2 uW against 59.9 uW |
+| clkbuf_4 | 1,872 | 0.075 ns | |
+| clkbuf_2 | | -0.053 ns | fails |
+
+The flow now builds the tree of clkbuf_8 (CTS_BUF_LIST), which leaves 0.159 ns of setup slack at ss_n40C_1v60 on the path to un[3].
 
 **The stock global route step drops the clock waveform.** Its reference-SDC script recreates the clock from the period alone, so every step after global routing and the first final report timed a 50 % duty cycle: the recovery check of rst_n into trkt stood against the falling edge at 31.25 ns instead of 28.125 ns. A hook after that step reads flow/sar_logic.sdc again, and the script fails unless the final SDC holds the waveform and both derates.
 
