@@ -196,7 +196,7 @@ The entries up to the netlist converter's belong to our own synthesis (scripts/s
 
 ## Logic flow
 
-`tclsh scripts/flow.tcl` (`make flow`, and the bench flow of signoff/plumsar.toml) runs the kit's stock OpenROAD-flow-scripts on rtl/sar_logic.sv for the sky130hd platform, from its own Yosys synthesis through read_slang to routing, fill and GDS, on 2 cores. flow/report.tcl then loads the routed design with its RCX parasitics at ss_n40C_1v60 and ff_n40C_1v95 and reports the worst setup and hold path of each corner, the hold paths from comp, ports without a check and the antenna check; the script reads that report and the detailed router's DRC report and prints the figures. Everything goes to build/flow, or under build/signoff for the bench.
+`tclsh scripts/flow.tcl` (`make layout` and `make flow`) runs the kit's stock OpenROAD-flow-scripts on rtl/sar_logic.sv for the sky130hd platform, from its own Yosys synthesis through read_slang to routing, fill and GDS, on 2 cores. flow/report.tcl then loads the routed design with its RCX parasitics at ss_n40C_1v60 and ff_n40C_1v95 and reports the worst setup and hold path of each corner, the hold paths from comp, ports without a check and the antenna check; the script reads that report and the detailed router's DRC report and prints the figures. Everything goes to build/flow, and the bench flow of signoff/plumsar.toml reads the figures of that same run.
 
 The constraints (flow/sar_logic.sdc) take clk at 62.5 ns with the 45 % high phase of the worst duty cycle, a derate of 0.95 early and 1.05 late, comp valid 44 ns into the cycle and held 2 ns past the capturing edge (design review R6), the selects due 59 ns before the next edge (the trial's 28 ns for the DAC and 31 ns for the decision), and the controller's inputs and data and done at a fifth of the period.
 
@@ -311,7 +311,7 @@ The `logic` bench of signoff/plumsar.toml (scripts/logic_bench.tcl, also `make l
 
 A reference sequence follows start and range at the edges where the architecture takes them, reads the input at the falling edge in cycle 4 and gives D = min(1023, max(0, floor(Vd / LSB) + 512)). Each cycle it checks done, and in cycle 15 the code, and between results data must hold what it showed with done. `checks` counts the conversions whose code was checked and `failures` every failed check, including a code of either range that was never converted right.
 
-benches/logic/reset_tb.sv runs the netlist that the Makefile synthesises from rtl/sar_logic.sv with the kit's functional cell models, as `make gate-test` does. rst_n falls from x with the clock stopped, the clock then runs four cycles in reset and four after it, and `unknowns` counts the output bits that were x or z at any sample. The inputs are held at four settings of start, range and comp, and the bench takes the worst. The bench remakes the netlist first, so the test always runs on the netlist of the RTL beside it. `make logic-test` checks the figure parser on known and garbled lines and shows that a netlist whose data[0] flop is swapped for dfxtp_1, a flop without reset, gives one unknown.
+benches/logic/reset_tb.sv runs the routed netlist of build/flow with the kit's functional cell models, as `make gate-test` does. rst_n falls from x with the clock stopped, the clock then runs four cycles in reset and four after it, and `unknowns` counts the output bits that were x or z at any sample. The inputs are held at four settings of start, range and comp, and the bench takes the worst. The bench refuses a routed netlist that is missing or older than its sources, so the test always runs on the netlist of the RTL beside it. `make logic-test` checks the figure parser on known and garbled lines and shows that a netlist whose data[0] flop is swapped for dfxtp_1, a flop without reset, gives one unknown.
 
 `signoff sim signoff/plumsar.toml logic --corner typical` met the three rows: 0 failures, 2,065 conversions checked (2,067 started, two cut by reset, with 1,016 range changes between conversions and 127 starts from idle with a new range) and 0 unknowns, in about 3 s of CPU. The planted fault tests/faults/bit4_decision_late.patch takes bit 4's decision at the edge that ends cycle 11, on bit 3's comparison. On a patched copy of the tree the same command gave 2,049 failures, and `make rtl-test` failed as well.
 
