@@ -167,3 +167,91 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range.
      - RTL and gate-level testbench count starts from idle with a new range at the same edge and check every select of those conversions
      - already handled by the logic; the testbench now counts such starts (12 in a run) and failed 390 checks on a copy of the logic that took range one edge early
+
+Review of the finished converter
+--------------------------------
+
+The converter that met every row was reviewed once more before its remaining leaves were drawn: a clean-clone CI run of it was made and read, its circuits were read and five block benches run, its verification was checked against that run, and the plan for drawing the whole macro was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R22
+     - The open item on run time said a conversion costs 276 to 294 CPU s and a check run 529 CPU minutes, so CI could not pass on 2 cores. A clean-clone CI run of c678db9 alone on 8 cores took 17 minutes and 121 CPU minutes, with no process above 650 MB. The item was false.
+     - serious
+     - Remeasure on an idle machine, record CI's wall time, CPU minutes and largest process, and remove the item if the budget is met.
+     - make tolerance; the check runs' figures in the design notes (Run times)
+     - done: with every leaf drawn, the clean-clone check run of e4144ca on 8 cores, one run a core, passed in 25 minutes and 123 CPU minutes, with no process above 618 MB and 2.1 GB in use on the machine at its peak; a conversion took 73 to 74 s of ngspice time at slow_cold (dc and ripple decks), under the 90 CPU s of the budget. The run pinned to two cores is in the design notes (Run times). The item is removed
+   * - R23
+     - The flow routed and timed 173 cells of its own synthesis while every converter bench, the reset test and the gate-level test simulated the 114 cells of the project's synthesis, without junction areas or wires.
+     - serious
+     - One netlist, the routed one, extracted like any drawn leaf.
+     - flow rows and converter benches on the same netlist; LVS of the logic
+     - done: the flow builds the logic into build/flow before anything simulates it; signoff/sar_logic.toml passes DRC and LVS of the routed GDS against its CDL, and every converter bench, the gate-level and reset tests and the flow bench use that netlist; the project's synthesis and netlist converter are retired
+   * - R24
+     - Nothing tested the reading of the model's parameters. A swapped offset sign moves the model by about 0.34 LSB, inside the ±1 LSB agreement rows.
+     - moderate
+     - Tests with known, missing, repeated, garbled and NaN values and a round trip with unequal offsets in both orders.
+     - unit tests
+     - done: tests/model_params.test reads log values, runs the measurement with its simulations stubbed (offsets unequal both ways round, in the parameters and in the noise deck's trip points) and passes unequal offsets through the parameter file to the model, which moves the 511/512 transition to -0.75 mV one way round and -0.25 mV the other
+   * - R25
+     - The datasheet allowed an input common mode of 0.55 V to 0.65 V while every deck ran at 0.6 V.
+     - moderate
+     - Convert the dc inputs at both ends.
+     - dc inputs at 0.55 V and 0.65 V
+     - done: `make common-mode` at 5ac16a3 converted the eight dc inputs at both ends at the three corners within -1 to +1 LSB, the model within ±1 LSB (extracted cdac and comparator, the other leaves still schematic at that commit)
+   * - R26
+     - The topswitch bench drove trk from an ideal source, loaded no comparator and had no mismatch, so topswitch_injection read 8e-6 mV and could not fail.
+     - moderate
+     - Real drive and load, and mismatch samples on the row.
+     - topswitch_injection with samples
+     - done: trk through 50 ohm with a 0.5 ns edge, the extracted comparator on the top plates, each DAC half with the mismatch of 1024 units, 10 samples at typical: -0.047 to +0.027 mV against ±0.3 mV
+   * - R27
+     - Comments disagreed with simulated figures: the vref bank, the top-plate settling, the comparator's T_int and its decision time.
+     - minor
+     - Correct the comments and give the vref source limit in the datasheet.
+     - reading
+     - done: the comments give the extracted figures, and the datasheet gives the vref source with its limit as an estimate that was not simulated
+   * - R28
+     - Documents were stale: statuses of R1, R6 and R15, the notes' trtol and "-j 48 not run" lines, "by hand" for scripted work, a claim of unseen inputs with no run, the comparator area, and no word that antenna and density rules are not run.
+     - minor
+     - Correct them.
+     - reading
+     - done
+   * - R29
+     - scripts/logic_bench.tcl named the kit's path and the Makefile a scratch folder.
+     - minor
+     - Take PDK_ROOT and a variable.
+     - clean clone with another PDK_ROOT
+     - done: scripts/logic_bench.tcl takes the kit from PDK_ROOT and stops without it, and the Makefile's scratch folder is the variable SCRATCH; the logic bench run with PDK_ROOT on a link in another folder compiled against that path and met its rows (0 failures, 2,065 conversions, 0 unknowns). A whole clean clone with another PDK_ROOT was not run
+   * - R30
+     - The top level holds ideal resistors (substrate taps, decoupling damping) that are not wire estimates, which the drawn macro's LVS refuses and its extraction cannot reproduce.
+     - serious
+     - A drawable macro netlist with the substrate path as a labelled estimate in the bench.
+     - macro LVS; ripple rows on the extracted macro
+     - open: waits for the drawn macro (signoff/pending, macro_layout)
+   * - R31
+     - bitswitch was one cell whose sizes follow its weight, used with weights 512 to 1, while signoff ties one layout and one extraction to a cell name.
+     - serious
+     - One cell a weight, netlisted from the one schematic with the weight fixed, each drawn and listed.
+     - LVS of every slice; bitswitch settling on the extracted slices
+     - done: bitswitch_512 to bitswitch_1, each netlisted from the one schematic and drawn by one script; LVS of all ten and the three bitswitch rows on the extracted slices at every corner (worst time constant 0.964 ns against 3 ns)
+   * - R32
+     - The vddd bank is 1,000 decap_12 cells, which drawn flat would add 2,000 MOSFET instances to every converter run and 15,000 um².
+     - serious
+     - Draw the vddd bank as a few large MOS capacitors, count the flow's decap fill the same way, stack MIM over the banks.
+     - CI CPU minutes; macro area
+     - partly done: the flow fills the logic with fill cells alone (no decap cell); the vddd bank waits for the drawn macro (signoff/pending, macro_layout)
+   * - R33
+     - An open guard ring, offered as the planted layout fault, changes nothing that the checks look at.
+     - moderate
+     - Plant a fault the checks can see.
+     - the new [[fault]]
+     - done: tests/faults/bitswitch_vref_vssa_swapped.patch exchanges the vref and vssa straps of the weight-64 slice, and LVS of signoff/bitswitch.toml catches it
