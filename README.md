@@ -4,11 +4,12 @@ plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for 
 
 ```
  vinp --[bitswitch x11]-- bottom plates --+ cdac p half -- topp --+--[topswitch]-- vref
-                                          |      (drawn)          +-- comparator -- comp --+
- vinn --[bitswitch x11]-- bottom plates --+ cdac n half -- topn --+     (drawn)            |
-        ^ s, up, un (11 groups each)                                       ^ clkc          v
-        +------------------------------------------- phases <-- trkt, cmp_en -- sar_logic --> data[9:0], done
-                                                                  clk, rst_n, start, range -->^
+          (drawn)                         |      (drawn)          |    (drawn)
+ vinn --[bitswitch x11]-- bottom plates --+ cdac n half -- topn --+-- comparator -- comp --+
+        ^ s, up, un (11 groups each)                                   (drawn)             |
+        |                                                                ^ clkc            v
+        +----------------------------------------- phases <-- trkt, cmp_en -- sar_logic --> data[9:0], done
+                                                   (drawn)                    (routed) <-- clk, rst_n, start, range
 ```
 
 A conversion takes 16 cycles of a 16 MHz clock. The inputs are tracked for cycles 0 to 4, the top plates are released on the falling clock edge in cycle 4, bits 9 to 0 are tried in cycles 5 to 14, and the result appears with done at the start of cycle 15, 10.5 cycles (656 ns) after the sampling instant. With start held high the converter runs back to back at 1 MS/s. While idle the converter tracks, and the rising clk edge that takes start begins cycle 0 and takes range with it, so range may change together with start.
@@ -17,16 +18,16 @@ The capacitor DAC, the comparator, the bitswitch slices (one cell a group weight
 
 ## Results
 
-Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). cdac and the comparator are simulated from their extracted layouts in every converter bench, and the other blocks from their schematics with estimated wire loads, so a converter figure is "extracted blocks, schematic top level". Every row of the specification is built and met in the check run below. signoff/pending, which CI prints, holds the plan's figures that are still missed: the simulation run time and the decision time at one crossing.
+Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). Every leaf (cdac, the comparator, the ten bitswitch slices, topswitch, phases and the routed logic) enters every converter bench as its extracted netlist, while the top level joins them with estimated routes, substrate and decoupling, so a converter figure is "extracted leaves, schematic top level". Every row of the specification is met in the check runs below. signoff/pending, which CI prints, holds what is still open: the decision time at one crossing and the drawn top level.
 
-The table gives the figures of one full sign-off run, `.ci/run` on a clean clone of commit a8c9c39 with an empty HOME and the shared documents beside it (8 cores, 77 minutes), which ended SIGNOFF PASS for cdac, the comparator and plumsar, with all 31 rows met and the three planted faults caught. The check runs of 314ea3d and 40eeb95 gave the same converter codes. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of `.ci/run` on a clean clone of commit e4144ca with an empty HOME and the shared documents beside it, on 8 cores with one sign-off run a core (25 minutes, 123 CPU minutes), which ended SIGNOFF PASS for cdac, the comparator, topswitch, phases, the bitswitch slices, sar_logic and plumsar, with all rows met and the five planted faults caught. TWO_CORE_RUN A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
 doc/datasheet.md gives every row per corner with its view and run, power by supply, the areas of the drawn blocks, the linearity and spectrum plots and the figure of merit.
 
 | row of the specification | limit | result | status |
 |---|---|---|---|
 | function_typical: whole converter, 6 conversions in both ranges | ±4 LSB | errors 0, 0, 0, +1, 0 and 0 LSB at typical | met |
-| power at 1 MS/s, logic and reference included | 500 uW | 61.6 uW at typical: vdda 43.0 uW, vddd 14.9 uW, vref 3.6 uW | met |
+| power at 1 MS/s, logic and reference included | 500 uW | 109.5 uW at typical: vdda 53.8 uW, vddd 51.7 uW, vref 4.0 uW | met |
 | dc_normal: four DC inputs | ±4 LSB | -1 to 0 LSB at typical and fast_hot, -1 to +1 at slow_cold | met |
 | dc_extended: four DC inputs | ±4 LSB | 0 LSB at typical, -1 to 0 at slow_cold and fast_hot | met |
 | ripple_normal: 50 mVpp at 4.7 MHz on vddd, 8 conversions against the quiet code | ±2 LSB | 0 LSB at every corner (512 nine times) | met |
@@ -36,18 +37,18 @@ doc/datasheet.md gives every row per corner with its view and run, power by supp
 | cdac_dnl, extracted array (signoff/cdac.toml) | ±0.7 LSB | -0.195 to +0.172 LSB over 5 samples at each corner | met |
 | dnl_normal, dnl_extended: DNL on the model, 5 mismatch samples at each corner | ±0.7 LSB | -0.195 to +0.174 LSB | met |
 | sndr_normal, sndr_extended: -1 dBFS at 489.99 kHz on the model, 5 samples at each corner | 56 dB | 60.29 to 60.75 dB | met |
-| flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.183 ns at ss_n40C_1v60, 2.573 ns at ff_n40C_1v95 | met |
-| flow_hold_slow, flow_hold_fast | 0 ns | 0.461 ns and 0.210 ns | met |
+| flow_setup_slow, flow_setup_fast: routed logic, 5 % derate | 0 ns | 0.159 ns at ss_n40C_1v60, 2.571 ns at ff_n40C_1v95 | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.443 ns and 0.211 ns | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | met |
 | logic_bench, logic_checks: every code of both ranges, over-range, range changes, idle gaps and resets, on the RTL around the model | 0 failures, 1024 conversions | 0 failures in 2,065 conversions | met |
 | logic_reset: unknown output bits of the routed netlist after reset | 0 | 0 | met |
-| agreement_normal, agreement_extended: model code less transistor code on the dc inputs, same run | ±1 LSB | 0 to +1 LSB at typical and fast_hot, -1 to +1 at slow_cold (normal); -1 to 0 at typical and 0 at fast_hot, -1 to +1 at slow_cold (extended) | met |
+| agreement_normal, agreement_extended: model code less transistor code on the dc inputs, same run | ±1 LSB | -1 to +1 LSB in each range over the three corners | met |
 
-Rows of our own (benches/blocks.toml) hold the budgets of the blocks at every corner: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV), the bitswitch branches keep at least 0.66 ns apart and settle with time constants under 0.82 ns, the top plates settle in 89 ns of the tracking time, and clkc falls 2.4 to 3.65 ns after the capturing clk edge (check run above). doc/crossings.md gives each block's shortest bench at the crossings of the ranges, where every row holds.
+Rows of our own hold the budgets of the blocks at every corner, each in its block's own configuration on its extraction: no internal node of the comparator goes more than 144 mV beyond a rail (limit 200 mV); the bitswitch branches keep at least 1.30 ns apart, settle with time constants under 0.97 ns (limit 3 ns) and leak under 0.02 LSB; the top plates settle in 97 ns of the tracking time and the differential injection stays within -0.047 to +0.027 mV over 10 mismatch samples (limit ±0.3 mV); clkc falls 2.35 to 3.7 ns after the capturing clk edge (2 ns to 4 ns); and the latest select of the routed logic reaches its bitswitch driver 2.40 ns after clk at slow_cold (limit 3.5 ns). doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
 
 In each model run the model takes its DAC weights, comparator offset and noise from simulations of the extracted cdac and comparator at the run's own corner and sample (doc/design_notes.md, Real-number model).
 
-Other figures from the check run: the latency from the sampling instant to done is 656.2 ns (10.5 cycles). On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical. The drawn DAC is 171.2 um by 94.3 um and the drawn comparator 58.5 um by 37.4 um (doc/cdac_layout.png, doc/comparator_layout.png). A whole-converter conversion costs about 290 CPU s at the tested tolerance, so the sign-off took 529 CPU minutes in the check run, more than a 2-core machine can give in CI's 120 minutes (signoff/pending). `make skew` converts the function deck's six inputs to their ideal codes at fast_hot with the logic clocked 2 ns late (design notes, Logic flow).
+Other figures from the check run: the latency from the sampling instant to done is 655.9 ns (10.5 cycles). The drawn leaves take 16,154 um² (cdac), 2,201 um² (comparator), 8,682 um² (the eleven bitswitch slices of one half, weight 1 twice), 168 um² (topswitch), 263 um² (phases) and 5,133 um² (the routed logic), as signoff's LVS reports them (doc/cdac_layout.png, doc/comparator_layout.png, doc/leaves_layout.png). A conversion costs 73 to 74 s of ngspice time at slow_cold, and the largest process held 618 MB. On the extracted comparator a 1 mV decision takes 3.77 ns at typical, 4.24 ns at slow_cold and 3.91 ns at fast_hot, and the comparator takes 25 uW at 10 decisions per microsecond at typical (check run of a8c9c39; the comparator has not changed since). `make skew` converted the function deck's six inputs to their ideal codes at fast_hot with the logic clocked 2 ns late at a3f74bc, before the switches, phases and logic were drawn (design notes, Logic flow).
 
 ## Use
 
@@ -59,12 +60,13 @@ Other figures from the check run: the latency from the sampling instant to done 
 | `make logic` | the self-checking bench around the model and the reset test on the routed netlist, printing failures, checks and unknowns |
 | `make logic-test` | the logic bench's own tests (also part of `make test`) |
 | `make model-test` | the real-number model's own tests in Icarus and Tcl (also part of `make test`) |
-| `make blocks` | the switch and clock benches at the three corners |
+| `make blocks` | the switch and clock benches at the three corners, each in its block's own configuration |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md (outside CI) |
 | `make tolerance` | the tolerance test of the whole-converter decks, written to doc/tolerance.md (outside CI) |
+| `make common-mode` | the dc inputs at input common modes of 0.55 V and 0.65 V at the three corners (outside CI) |
 | `make linearity` | DNL and INL over every code and a 32,768-point spectrum of each range on the model at typical, written to doc/linearity.md with its plots (outside CI; the plots need matplotlib in PLOT_PYTHON) |
 | `make skew` | the function deck at fast_hot with the logic clocked 2 ns behind the pin's clk, from a generated copy of the top level in build/skew_deck, and the delay's own deck (outside CI) |
-| `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow (layout, CDL and gate-level netlist, on `nproc` cores unless FLOW_CORES is set), printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
+| `make flow` | the kit's stock OpenROAD flow on sar_logic into build/flow (layout, CDL and gate-level netlist, on two cores unless FLOW_CORES is set), which `make layout` also builds,, printing setup and hold slack at the slow and fast Liberty corners and the routing and antenna violations |
 | `make pictures` | the layout pictures in doc/ |
 
 `signoff` is the project's sign-off command and is needed for `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of signoff/pending are open it ends with SIGNOFF OPEN.
@@ -92,12 +94,12 @@ The ideal code is D = min(1023, max(0, floor(Vd / LSB) + 512)) with Vd = vinp - 
 
 | folder | contents |
 |---|---|
-| cells/ | one folder a leaf cell (cdac, bitswitch, topswitch, comparator, phases) with its xschem schematic and, for a drawn cell, its Magic layout script |
+| cells/ | one folder a leaf cell (cdac, bitswitch, topswitch, comparator, phases) with its xschem schematic, its Magic layout script, and for the switches and phases its own bench and rows |
 | spice/ | the plumsar top level, with substrate, decoupling and wire-load estimates, and the DAC's route loads |
 | rtl/ | sar_logic in SystemVerilog, and plumsar_model, the real-number model that runs around it |
 | flow/ | design configuration, constraints and report script of the OpenROAD flow of sar_logic, and the transistor bench of the routed logic |
-| benches/ | ngspice benches: function, dc, ripple, offset, noise, the block benches, the tolerance test, the clock skew deck and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
-| scripts/ | the flow script and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
+| benches/ | ngspice benches: function, dc, ripple, offset, noise, the DAC's block bench, the tolerance test, the clock skew deck and the demo, with the block rows and the crossing corners, and the model's Icarus testbenches (benches/model) |
+| scripts/ | the flow script, the bitswitch weight netlister, the drawing primitives of the layout scripts and the bench scripts (Tcl), and the layout picture (KLayout, Python) |
 | tests/ | tcltest files, the RTL testbench, test inputs written here (tests/cases) and written by tools (tests/fixtures), and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review, design notes, crossings, tolerance and linearity tables, layout and linearity pictures |

@@ -2,7 +2,7 @@
 
 plumsar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 for the digital controller of a DC/DC converter. It samples on the bottom plates of a binary capacitor DAC and decides with a double-tail comparator. The range pin selects ±0.9 V (normal) or ±1.2 V (extended) differential full scale from one 0.9 V reference. In the extended range only three quarters of the DAC sample the input.
 
-Every figure below names its view and its run. "Check run" is `.ci/run` on a clean clone of commit a8c9c39 (8 cores, SIGNOFF PASS with all 31 rows met). Transistor figures simulate the drawn cdac and comparator from their extracted layouts, with the other blocks and the top level as schematics with estimated wire loads. Model figures come from the real-number model, whose DAC weights, comparator offset and noise are simulated on the extracted blocks in the same run.
+Every figure below names its view and its run. "Check run" is `.ci/run` on a clean clone of commit e4144ca (8 cores, SIGNOFF PASS with every row met). Transistor figures simulate every leaf (cdac, the comparator, the bitswitch slices, topswitch, phases and the routed logic) from its extracted layout, joined by a top level in SPICE with estimated routes, substrate and decoupling. Model figures come from the real-number model, whose DAC weights, comparator offset and noise are simulated on the extracted blocks in the same run.
 
 ## Pins
 
@@ -61,7 +61,7 @@ vref must come from a source of about 50 ohm, as in every bench. The first trial
 | dc_extended, four DC inputs | ±4 LSB | 0 | -1 to 0 | -1 to 0 | transistors, check run |
 | ripple_normal, 50 mVpp at 4.7 MHz on vddd | ±2 LSB | 0 | 0 | 0 | transistors, check run |
 | ripple_extended | ±2 LSB | 0 | 0 | 0 | transistors, check run |
-| power | 500 uW | 61.6 uW | | | transistors, check run |
+| power | 500 uW | 109.5 uW | | | transistors, check run |
 | comparator offset, sigma of 30 samples | 4 mV | 1.19 mV | | | extracted comparator, check run |
 | comparator noise | 0.5 mV rms | 0.111 mV | 0.090 mV | 0.142 mV | extracted comparator, estimate from .noise, check run |
 | cdac DNL, 5 samples | ±0.7 LSB | -0.184 to +0.144 | -0.173 to +0.127 | -0.195 to +0.172 | extracted DAC, `signoff run signoff/cdac.toml` |
@@ -70,14 +70,14 @@ vref must come from a source of about 50 ohm, as in every bench. The first trial
 | SNDR, normal range, -1 dBFS at 489.99 kHz | 56 dB | 60.47 to 60.70 dB | 60.60 to 60.75 dB | 60.29 to 60.57 dB | model, check run |
 | SNDR, extended range | 56 dB | 60.49 to 60.68 dB | 60.60 to 60.75 dB | 60.32 to 60.49 dB | model, check run |
 | agreement, normal range: model code less transistor code on the four dc inputs | ±1 LSB | 0 to +1 | -1 to +1 | 0 to +1 | model against transistors, same run, check run |
-| agreement, extended range | ±1 LSB | -1 to 0 | -1 to +1 | 0 | model against transistors, same run, check run |
+| agreement, extended range | ±1 LSB | -1 to 0 | -1 to +1 | 0 to +1 | model against transistors, same run, check run |
 | logic bench | 0 failures in at least 1024 conversions | 0 in 2,065 | | | RTL around the model, check run |
-| unknown outputs after reset | 0 | 0 | | | synthesised netlist, check run |
-| setup slack of the routed logic, 5 % derate | 0 ns | | 0.183 ns (ss_n40C_1v60) | 2.573 ns (ff_n40C_1v95) | OpenROAD, check run |
-| hold slack | 0 ns | | 0.461 ns | 0.210 ns | check run |
+| unknown outputs after reset | 0 | 0 | | | routed netlist, check run |
+| setup slack of the routed logic, 5 % derate | 0 ns | | 0.159 ns (ss_n40C_1v60) | 2.571 ns (ff_n40C_1v95) | OpenROAD, check run |
+| hold slack | 0 ns | | 0.443 ns | 0.211 ns | check run |
 | routing DRC and antenna violations | 0 | 0 | | | check run |
 
-The model is judged against the transistors on the eight dc inputs in each corner's dc run, with its parameters simulated on the extracted blocks of that corner. The plan's figures still missed, the simulation run time and the decision time at the ss 125 C crossing, are listed in signoff/pending. `make skew` at a3f74bc converted the function deck's six inputs to their ideal codes at fast_hot with the logic's clock 2 ns behind the comparator's (transistors).
+The model is judged against the transistors on the eight dc inputs in each corner's dc run, with its parameters simulated on the extracted blocks of that corner. The decision time at the ss 125 C crossing, which misses the plan's 5 ns, and the top level, which is not drawn yet, are listed in signoff/pending. `make skew` at a3f74bc, before the switches, phases and logic were drawn, converted the function deck's six inputs to their ideal codes at fast_hot with the logic's clock 2 ns behind the comparator's (transistors).
 
 ## Linearity and spectrum
 
@@ -91,12 +91,12 @@ Over every code at typical with nominal devices, noise off, the model gives a wo
 
 | supply | typical |
 |---|---|
-| vdda | 43.0 uW |
-| vddd | 14.9 uW |
-| vref | 3.6 uW |
-| total | 61.6 uW |
+| vdda | 53.8 uW |
+| vddd | 51.7 uW |
+| vref | 4.0 uW |
+| total | 109.5 uW |
 
-Power is averaged over five conversions at 1 MS/s, after the first (check run, function deck). The comparator alone takes 25.3 uW at typical, 18.5 uW at slow_cold and 39.2 uW at fast_hot at 10 decisions a microsecond (offset bench, check run).
+Power is averaged over five conversions at 1 MS/s, after the first (check run, function deck). Drawing the leaves raised it from 61.6 uW (check run of a8c9c39, schematic switches and logic): the wiring of the bitswitch drivers adds about 11 uW on vdda, and the routed logic, with its clock tree, port buffers, junction areas and wiring, draws 51.7 uW on vddd against 14.9 uW. The comparator alone takes 25.3 uW at typical, 18.5 uW at slow_cold and 39.2 uW at fast_hot at 10 decisions a microsecond (offset bench, check run).
 
 ## Area
 
@@ -104,14 +104,24 @@ Power is averaged over five conversions at 1 MS/s, after the first (check run, f
 |---|---|---|
 | cdac, drawn | 171.2 um by 94.3 um | 16,154 um² |
 | comparator, drawn | 58.5 um by 37.4 um | 2,201 um² |
-| sar_logic, routed by the stock flow | 71.6 um by 71.6 um die at 30 % utilisation | 5,127 um² |
+| bitswitch_512, drawn | 15.7 um by 163.8 um | 2,577 um² |
+| bitswitch_256 and bitswitch_128, drawn | 9.3 um by 144.3 um, 6.9 um by 125.3 um | 1,347 um², 868 um² |
+| bitswitch_64 to bitswitch_1, drawn | 6.0 um to 6.3 um wide, 99.5 um to 72.9 um tall | 630 um² to 439 um² |
+| a half's row of eleven slices | 83.5 um at pitch by 163.8 um | 8,682 um² of slices |
+| topswitch, drawn | 12.5 um by 13.4 um | 168 um² |
+| phases, drawn | 18.0 um by 14.7 um | 263 um² |
+| sar_logic, routed by the stock flow | 71.6 um by 71.6 um die | 5,133 um² |
 
-The switches, the clock phases and the top level are not drawn yet, so no macro area is given.
+Areas are those that signoff's LVS reports for each drawn cell (check run). signoff's DRC of every drawn block runs the kit's KLayout deck and Magic's full rules. Antenna and density rules are not run on the drawn blocks, and the logic's antenna check is the flow's own. The top level is not drawn yet, so no macro area is given.
 
 ![cdac layout](cdac_layout.png)
 
 ![comparator layout](comparator_layout.png)
 
+The ten bitswitch slices from weight 512 to weight 1, topswitch, phases and the routed logic, side by side (make pictures):
+
+![drawn leaves](leaves_layout.png)
+
 ## Figure of merit
 
-The Walden figure of merit is P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB. With 61.6 uW from the transistors at typical and the lowest model SNDR at typical, 60.47 dB in the normal range (ENOB 9.75), it is 61.6 uW / (862 × 1 MS/s) = 71 fJ per conversion step. The two figures come from different views and runs: power from the check run on transistors, SNDR from the model.
+The Walden figure of merit is P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB. With 109.5 uW from the transistors at typical and the lowest model SNDR at typical, 60.47 dB in the normal range (ENOB 9.75), it is 109.5 uW / (862 × 1 MS/s) = 127 fJ per conversion step (71 fJ with the 61.6 uW of the undrawn switches and logic). The two figures come from different views and runs: power from the check run on transistors, SNDR from the model.

@@ -36,7 +36,11 @@ The dc deck takes its input common mode as the parameter vcm (0.6 V in every sig
 
 ## Run times
 
-Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). That is elapsed time, so it reads high whenever runs share the cores. The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold at the tested tolerance, and neither is met.
+Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). That is elapsed time, so it reads high whenever runs share the cores. The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold at the tested tolerance, and CI must finish within 100 minutes pinned to two cores.
+
+With every leaf drawn and extracted, the clean-clone check run of e4144ca (`.ci/run` with an empty HOME and the shared documents beside it, 8 cores, nothing else on the machine) passed in 25 min 02 s and used 123 CPU minutes (7,353 s user and 40 s system time), with no process above 618 MB and at most 2.1 GB in use on the machine. The sign-off now starts one run a core (`-j $(nproc)`). The whole-converter decks took 404 s of ngspice time for the function deck's six conversions at typical, 532 to 589 s for the eight dc conversions and 552 to 654 s for the nine of each ripple deck, so a conversion costs 73 to 74 s at slow_cold, inside the budget. TWO_CORE_NOTE
+
+The figures below are the history of the budget before the leaves were drawn. The 276 to 294 CPU s a conversion of the table were taken with six whole-converter runs and other work sharing the cores, and overstated the cost, as the design review found (R22): a clean-clone run of c678db9 alone on 8 cores took 17 minutes and 121 CPU minutes, and pinned to two cores 77 min 41 s and 152 CPU minutes.
 
 | run | setting | time points | iterations | CPU s a conversion | memory |
 |---|---|---|---|---|---|
@@ -329,7 +333,7 @@ benches/logic/reset_tb.sv runs the routed netlist of build/flow with the kit's f
 
 **Crossings ran every mismatch sample.** `signoff sim` runs a row's mismatch samples by default, so the first crossings run started the 30 offset samples at each crossing. scripts/crossings.tcl passes `--samples 0`.
 
-**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well. In the check run named under Run times, with `-j 12`, the first twelve runs were function, dc and eight offset samples, and the six ripple runs started 24 minutes in, once the offset samples were done. The Makefile now runs signoff/plumsar.toml with `-j 48`, so every run of the spec starts at once and the longest runs share the cores from the start. The check runs of 40eeb95 and a8c9c39 (Run times) ran in that order. The ten whole-converter runs hold about 15 GB.
+**The ripple decks queued behind the offset samples.** signoff starts its runs in the order of the rows, so with one run a core the six ripple runs wait for the 30 offset samples, and the last two for the function and dc runs as well. In the check run named under Run times, with `-j 12`, the first twelve runs were function, dc and eight offset samples, and the six ripple runs started 24 minutes in, once the offset samples were done. The Makefile then ran signoff/plumsar.toml with `-j 48`, so every run of the spec started at once and the longest runs shared the cores from the start, as in the check runs of 40eeb95 and a8c9c39 (Run times). With every run started at once, the run of c678db9 took 152 CPU minutes pinned to two cores against 121 on 8, and with the extracted logic a conversion costs about twice as much, so the sign-off now starts one run a core. The ripple runs then start once the offset samples are done, which on 8 cores leaves the last two ripple decks running alone for the last 10 minutes.
 
 ## Noise bench
 
