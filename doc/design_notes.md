@@ -206,12 +206,12 @@ The constraints (flow/sar_logic.sdc) take clk at 62.5 ns with the 45 % high phas
 
 | figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| worst setup slack | 0.183 ns, track to un[3] | 2.573 ns |
-| worst hold slack | 0.461 ns | 0.210 ns, removal of rst_n at data[9] |
-| hold slack of comp | 1.851 ns | 1.874 ns |
+| worst setup slack | 0.159 ns, track to un[3] | 2.571 ns |
+| worst hold slack | 0.443 ns, removal of rst_n at sar[4] | 0.211 ns, removal of rst_n at data[9] |
+| hold slack of comp | 1.800 ns | 1.864 ns |
 | routing DRC and antenna violations | 0 and 0 | |
 
-These come from `signoff sim signoff/plumsar.toml flow --corner typical`, which met the five flow rows and took 191 s for the whole flow on 2 cores. The stock synthesis gives 127 cells against the 114 of scripts/synth.tcl, and the routed block holds 173 cells (port and clock buffers and three hold buffers added) on a die of 71.6 um square. At that time the converter benches still simulated the netlist of scripts/synth.tcl, so the routed logic was not the netlist that the converter ran (design review R23). The next section makes it the one netlist.
+These come from the check run of e4144ca, where the flow bench read the run that `make layout` made (59 s for the whole flow on 2 cores). Before the clock tree changed to clkbuf_8 (below) the same table read 0.183 ns, 0.461 ns and 1.851 ns at the slow corner and 2.573 ns, 0.210 ns and 1.874 ns at the fast one. The stock synthesis gives 127 cells, and the routed block holds 173 (port and clock buffers and three hold buffers added) on a die of 71.6 um square.
 
 **One netlist of the logic.** `make layout` runs the flow into build/flow before anything simulates the logic, with the routing seed fixed (OR_SEED 1) and on two cores on every machine, and leaves the routed GDS with its pins drawn in metal, the routed netlist as CDL (6_final.cdl of write_cdl) and as Verilog with its fill and tap cells, and the timing report. signoff/sar_logic.toml takes the GDS as the logic's layout and the CDL as its schematic, so the logic is extracted like any drawn leaf, with its drawn junction areas and wiring, and every converter bench, the gate-level test, the reset test and the flow bench (`scripts/flow.tcl --read build/flow`, which refuses a run older than its sources) use that one netlist. Runs on one and two cores and a clone in another folder gave the same DEF, CDL, netlist, timing report and GDS. The routed logic holds 173 cells, 447 fill and 52 tap cells and no decap cell, because the stock fill list of sky130hd holds fill cells alone (design review R32). Its extraction holds 1,906 MOSFETs with the clock tree below, against 1,441 in the old netlist, and about 6,900 wiring capacitors, on 5,133 um². In the extraction the substrate under the logic is one node with vssd, so the logic's NMOS bodies sit on vssd and xlogic has no vsub pin. Logic current now reaches the comparator's bodies only through vssd and the 5 ohm estimate rsubd, as it will once the macro is drawn.
 
@@ -232,7 +232,7 @@ The flow now builds the tree of clkbuf_8 (CTS_BUF_LIST), which leaves 0.159 ns o
 
 **The stock global route step drops the clock waveform.** Its reference-SDC script recreates the clock from the period alone, so every step after global routing and the first final report timed a 50 % duty cycle: the recovery check of rst_n into trkt stood against the falling edge at 31.25 ns instead of 28.125 ns. A hook after that step reads flow/sar_logic.sdc again, and the script fails unless the final SDC holds the waveform and both derates.
 
-**The selects meet their budget by 0.18 ns at the slow corner.** The path is the track flop (dfstp_2, 1.54 ns from clock to output at ss_n40C_1v60) through a buffer, an XNOR and the port buffer, 3.32 ns from the clk pin with 0.76 ns of clock tree. A first budget that also set aside 1 ns for the phases buffers (output delay 60 ns) failed there by 0.76 ns at 23 endpoints, and the flow's repair could not close it. The budget now follows the architecture's split, and the phases buffers and switch drivers come out of the DAC's 28 ns.
+**The selects meet their budget by 0.16 ns at the slow corner.** The path is the track flop (dfstp_2, 1.54 ns from clock to output at ss_n40C_1v60) through a buffer, an XNOR and the port buffer, 3.32 ns from the clk pin with 0.76 ns of clock tree when the tree was of clkbuf_16. A first budget that also set aside 1 ns for the phases buffers (output delay 60 ns) failed there by 0.76 ns at 23 endpoints, and the flow's repair could not close it. The budget now follows the architecture's split, and the phases buffers and switch drivers come out of the DAC's 28 ns.
 
 **Controller inputs at half a period failed recovery into trkt.** rst_n at 31.25 ns reached the falling-edge trkt flop after the 28.125 ns edge, 2.7 ns late during repair. The controller's inputs now arrive a fifth of the period into the cycle, which leaves the recovery check 15.1 ns.
 
