@@ -36,7 +36,7 @@ The plumsar architecture was reviewed before any circuit work, against the speci
      - serious
      - Every whole-converter run stays under 12 CPU minutes at slow_cold and prints its CPU seconds. vddd is decoupled on the macro and each supply pin has 1 ohm in series. A ripple deck that still runs over is split into two processes.
      - cpu_s of each whole-converter bench at slow_cold; CI wall time
-     - open: every whole-converter run prints its CPU seconds, and the runs take more than 12 minutes (Run times in the design notes)
+     - done: every whole-converter run prints its CPU seconds; in the check run of e4144ca, with every leaf extracted and one run a core, the ripple decks took 552 to 654 s and the dc decks 532 to 589 s (Run times in the design notes)
    * - R5
      - The comparator common mode differed by 0.14 V between ranges, so the worst offset and noise point was never measured.
      - moderate
@@ -112,7 +112,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - Agreement runs inside the dc bench. A conversion must cost under 90 CPU s at slow_cold and under 1 GB at the tested tolerance. The package ringing is damped on the macro.
      - cpu_s of every whole-converter run; CI's CPU minutes in the design notes
-     - open: 284 CPU s a conversion at typical and 294 s at slow_cold, 1.48 GB, after the package pins became gyrators (half the time points); listed in signoff/pending with the five attempts in the design notes
+     - done: those figures were taken with other runs sharing the cores (R22); in the check run of e4144ca, with every leaf extracted, a conversion took 73 to 74 s at slow_cold and no process passed 618 MB, and CI pinned to two cores is in the design notes (Run times)
    * - R15
      - The comparator kicks both top plates by about 10 mV when clkc rises, and about 1 mV returns differentially through the bottom-plate switches before the decision.
      - moderate
