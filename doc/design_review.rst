@@ -188,7 +188,7 @@ The converter that met every row was reviewed once more before its remaining lea
      - serious
      - Remeasure on an idle machine, record CI's wall time, CPU minutes and largest process, and remove the item if the budget is met.
      - make tolerance; the check runs' figures in the design notes (Run times)
-     - done: with every leaf drawn, the clean-clone check run of e4144ca on 8 cores, one run a core, passed in 25 minutes and 123 CPU minutes, with no process above 618 MB and 2.1 GB in use on the machine at its peak; a conversion took 73 to 74 s of ngspice time at slow_cold (dc and ripple decks), under the 90 CPU s of the budget. The run pinned to two cores is in the design notes (Run times). The item is removed
+     - done: with every leaf drawn, the clean-clone check run of e4144ca on 8 cores, one run a core, passed in 25 minutes and 123 CPU minutes, with no process above 618 MB and 2.1 GB in use on the machine at its peak; a conversion took 73 to 74 s of ngspice time at slow_cold (dc and ripple decks), under the 90 CPU s of the budget. Pinned to two cores, a clean clone of bf93374 (documents and the picture rule apart, the same commit) passed in 53 min 41 s and 101 CPU minutes, within the 100 minutes. The item is removed; make tolerance was run again afterwards (design notes, Run times)
    * - R23
      - The flow routed and timed 173 cells of its own synthesis while every converter bench, the reset test and the gate-level test simulated the 114 cells of the project's synthesis, without junction areas or wires.
      - serious
