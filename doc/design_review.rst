@@ -100,7 +100,7 @@ The landed converter was reviewed in the same way: its netlists, benches, notes 
      - serious
      - Every whole-converter deck runs at a tolerance that a recorded test shows to be enough: one code for the quiet conversions, unchanged at the next tighter setting, at each corner.
      - the tolerance test (make tolerance) per corner, in the design notes; ripple and dc rows at that tolerance
-     - done: every whole-converter deck runs at reltol 1e-4, trtol 25 and gear, with the package pins as gyrators; the test gives 512 five times at every corner with that setting and with reltol 1e-5 (doc/tolerance.md)
+     - done: every whole-converter deck runs at reltol 1e-4, trtol 25 and gear, with the package pins as gyrators; the test gives 512 five times at every corner with that setting and with reltol 1e-5, last at 832951f with every leaf extracted (doc/tolerance.md)
    * - R13
      - The ripple bench started four whole-converter simulations beside signoff's own, so CI held 16 at about 1.5 GB each and peaked at 23.8 GB of 24.1 GB; with four more beside it the kernel killed several.
      - serious

@@ -40,7 +40,7 @@ Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis t
 
 With every leaf drawn and extracted, the clean-clone check run of e4144ca (`.ci/run` with an empty HOME and the shared documents beside it, 8 cores, nothing else on the machine) passed in 25 min 02 s and used 123 CPU minutes (7,353 s user and 40 s system time), with no process above 618 MB and at most 2.1 GB in use on the machine. The sign-off now starts one run a core (`-j $(nproc)`). The whole-converter decks took 404 s of ngspice time for the function deck's six conversions at typical, 532 to 589 s for the eight dc conversions and 552 to 654 s for the nine of each ripple deck, so a conversion costs 73 to 74 s at slow_cold, inside the budget. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, shared documents beside it, nothing else on the machine), a clean clone of bf93374, which differs from e4144ca only in documents and the Makefile's picture rule, passed in 53 min 41 s with the same verdicts and used 101 CPU minutes (6,012 s user and 36 s system time), with no process above 639 MB and at most 1.1 GB in use on the machine. There a conversion took 54 to 58 s of ngspice time at slow_cold (430 s for the eight dc conversions, 497 to 521 s for the nine of each ripple deck), less than on 8 cores, where eight runs shared the machine's memory bandwidth. The 100-minute budget of CI on two cores is met with 46 minutes to spare, so the run-time item is off signoff/pending.
 
-The figures below are the history of the budget before the leaves were drawn. The 276 to 294 CPU s a conversion of the table were taken with six whole-converter runs and other work sharing the cores, and overstated the cost, as the design review found (R22): a clean-clone run of c678db9 alone on 8 cores took 17 minutes and 121 CPU minutes, and pinned to two cores 77 min 41 s and 152 CPU minutes.
+`make tolerance` at 832951f, with every leaf extracted, gave 512 five times at every corner at the decks' setting and at reltol 1e-5, at 49 to 51 CPU s a conversion and 208 to 221 MB (doc/tolerance.md and the last rows of the table below). The earlier rows are the history of the budget before the leaves were drawn. Their 276 to 294 CPU s a conversion were taken with six whole-converter runs and other work sharing the cores, and overstated the cost, as the design review found (R22): a clean-clone run of c678db9 alone on 8 cores took 17 minutes and 121 CPU minutes, and pinned to two cores 77 min 41 s and 152 CPU minutes.
 
 | run | setting | time points | iterations | CPU s a conversion | memory |
 |---|---|---|---|---|---|
@@ -50,6 +50,9 @@ The figures below are the history of the budget before the leaves were drawn. Th
 | five quiet conversions at typical (make tolerance at 220844d, six runs on 8 cores) | reltol 1e-4, trtol 25, gear, package pins as gyrators | 20,208 | 88,432 | 284 | 1.48 GB |
 | the same at slow_cold | as above | 20,668 | 94,644 | 294 | 1.48 GB |
 | the same at fast_hot | as above | 20,024 | 86,229 | 276 | 1.48 GB |
+| five quiet conversions at typical, every leaf extracted (make tolerance at 832951f, six runs on 8 cores with make crossings on a seventh) | reltol 1e-4, trtol 25, gear, package pins as gyrators | 24,067 | 101,295 | 51 | 210 MB |
+| the same at slow_cold | as above | 24,967 | 107,473 | 51 | 221 MB |
+| the same at fast_hot | as above | 23,447 | 97,271 | 49 | 208 MB |
 
 Five attempts at the budget are recorded above: gear in place of trap (65 % fewer points over the first 375 ns), the truncation tolerance (trtol 70 saved a third of the time but moved a half-LSB code with the package shorted, so trtol 25 stays), damping on the macro (a quarter of the points with the first decoupling, nothing more after it), the package pins as gyrators (45 % fewer points, kept), and trap with the gyrators (30 % fewer points again, dropped for the supply settling it left). What is left is device evaluation at every iteration. The converter holds 2,169 MOSFETs, 1,441 of them in the logic's standard cells, 638 in the 22 bitswitches and 64 in the comparator. In one conversion at typical, before the gyrators, 48 % of the points fell in the 8 ns after the rising clk edge and 39 % after the falling edge, and device evaluation took about 70 % of the CPU time. Bypass stays on (without it the first 375 ns took 176 s instead of 154 s).
 
