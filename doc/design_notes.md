@@ -163,6 +163,8 @@ topswitch (cells/topswitch/topswitch_layout.tcl) is drawn about its axis: the cr
 
 The topswitch bench now drives trk through 50 ohm with a 0.5 ns edge and loads the top plates with the extracted comparator, and topswitch_injection takes 10 mismatch samples at typical (design review R26): -0.047 to +0.027 mV, sigma 0.027 mV, against ±0.3 mV. On the extraction the top plates settle to 0.44 mV of vref in 28.5 ns at typical, 97.3 ns at slow_cold and 16.6 ns at fast_hot, against the 280 ns of tracking. clkc falls 2.79 ns after clk at typical, 3.70 ns at slow_cold and 2.35 ns at fast_hot, and 2.5 to 3.1 ns at the nine crossings (`signoff run signoff/topswitch.toml` and `signoff run signoff/phases.toml`, and both benches at the crossings, extracted, before the merge).
 
+`make crossings` at ad1e1ff ran each block's shortest bench at the nine crossings with every leaf extracted, the logic's select bench included (doc/crossings.md), and every row held: the bitswitch time constants stay under 1.03 ns, the top plates settle in 17 to 59 ns, clkc falls 2.5 to 3.1 ns after clk, and the latest select reaches its driver 1.21 to 2.40 ns after clk. The comparator still decides 1 mV in 5.02 ns at ss 125 C 1.7 V, which stays open in signoff/pending.
+
 **clkc was late on the extraction.** With the schematic's 32 um delay resistor the extracted phases let clkc fall 4.05 to 4.1 ns after clk at slow_cold, over the 4 ns budget. The wiring puts about 6 fF on the RC node, and the same netlist without its wiring capacitors gave the schematic's 2.75 ns at typical, so the whole shift came from the wiring. The resistor is now 28 um in the schematic and the layout alike. The planted circuit fault (the resistor ten times short) patches both as well, and phases_clkc_early catches it at 0.70 ns.
 
 **The folded resistor's length is set by extraction.** The generator draws the folded res_high_po_0p35 with no contacts on its heads, so the script adds them, and the extracted length follows about 2 x leg - 4.03 um but not smoothly on the grid (a 16.005 um leg extracts as 28.155 um, a 16.01 um leg as 27.99 um). The leg was chosen by extraction.
