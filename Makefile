@@ -44,22 +44,22 @@ LAYOUT  := $(BUILD)/layout
 DRAWN   := cdac comparator topswitch phases
 layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(DRAWN) $(SLICES))) $(FLOW)/sar_logic.gds
 
-$(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
+# $(call draw,CELL,ENVIRONMENT) runs the first prerequisite, the layout script
+define draw
 	@mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/$*.mag $@
-	LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath $<) < /dev/null > $(LAYOUT)/$*.log 2>&1 \
-	  || { tail -20 $(LAYOUT)/$*.log; exit 1; }
-	@test -s $@ || { echo "no $*.gds"; exit 1; }
+	rm -f $(LAYOUT)/$(1).mag $@
+	$(2) LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > $(LAYOUT)/$(1).log 2>&1 \
+	  || { tail -20 $(LAYOUT)/$(1).log; exit 1; }
+	@test -s $@ || { echo "no $(1).gds"; exit 1; }
+endef
+
+$(LAYOUT)/%.gds: cells/$$*/$$*_layout.tcl scripts/layout_primitives.tcl
+	$(call draw,$*,)
 
 # every bitswitch slice from the one script, with its weight
 $(LAYOUT)/bitswitch_%.gds: cells/bitswitch/bitswitch_layout.tcl scripts/layout_primitives.tcl $(NETLIST)/bitswitch_%.spice
-	@mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/bitswitch_$*.mag $@
-	WEIGHT=$* LAYOUT_OUT=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath $<) < /dev/null > $(LAYOUT)/bitswitch_$*.log 2>&1 \
-	  || { tail -20 $(LAYOUT)/bitswitch_$*.log; exit 1; }
-	@test -s $@ || { echo "no bitswitch_$*.gds"; exit 1; }
+	$(call draw,bitswitch_$*,WEIGHT=$*)
 
 # pictures of the drawn blocks, made by hand after a layout change
 PYTHON_EXE ?= python3
