@@ -38,7 +38,7 @@ The dc deck takes its input common mode as the parameter vcm (0.6 V in every sig
 
 Each whole-converter bench prints its CPU seconds (`cpu_s`, ngspice's analysis time). That is elapsed time, so it reads high whenever runs share the cores. The plumsar architecture (Simulation accuracy and budget) allows 90 CPU seconds and 1 GB a conversion at slow_cold at the tested tolerance, and CI must finish within 100 minutes pinned to two cores.
 
-With every leaf drawn and extracted, the clean-clone check run of e4144ca (`.ci/run` with an empty HOME and the shared documents beside it, 8 cores, nothing else on the machine) passed in 25 min 02 s and used 123 CPU minutes (7,353 s user and 40 s system time), with no process above 618 MB and at most 2.1 GB in use on the machine. The sign-off now starts one run a core (`-j $(nproc)`). The whole-converter decks took 404 s of ngspice time for the function deck's six conversions at typical, 532 to 589 s for the eight dc conversions and 552 to 654 s for the nine of each ripple deck, so a conversion costs 73 to 74 s at slow_cold, inside the budget. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, shared documents beside it, nothing else on the machine), a clean clone of bf93374, which differs from e4144ca only in documents and the Makefile's picture rule, passed in 53 min 41 s with the same verdicts and used 101 CPU minutes (6,012 s user and 36 s system time), with no process above 639 MB and at most 1.1 GB in use on the machine. There a conversion took 54 to 58 s of ngspice time at slow_cold (430 s for the eight dc conversions, 497 to 521 s for the nine of each ripple deck), less than on 8 cores, where eight runs shared the machine's memory bandwidth. The 100-minute budget of CI on two cores is met with 46 minutes to spare, so the run-time item is off signoff/pending.
+With every leaf drawn and extracted, the clean-clone check run of e4144ca (`.ci/run` with an empty HOME and the shared documents beside it, 8 cores, nothing else on the machine) passed in 25 min 02 s and used 123 CPU minutes (7,353 s user and 40 s system time), with no process above 618 MB and at most 2.1 GB in use on the machine. The sign-off now starts one run a core (`-j $(nproc)`). The whole-converter decks took 404 s of ngspice time for the function deck's six conversions at typical, 532 to 589 s for the eight dc conversions and 552 to 654 s for the nine of each ripple deck, so a conversion costs 73 to 74 s at slow_cold, inside the budget. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, shared documents beside it, nothing else on the machine), a clean clone of bf93374, which differs from e4144ca only in documents and the Makefile's picture rule, passed in 53 min 41 s with the same verdicts and used 101 CPU minutes (6,012 s user and 36 s system time), with no process above 639 MB and at most 1.1 GB in use on the machine. There a conversion took 54 to 58 s of ngspice time at slow_cold (430 s for the eight dc conversions, 497 to 521 s for the nine of each ripple deck), less than on 8 cores, where eight runs shared the machine's memory bandwidth. The 100-minute budget of CI on two cores is met with 46 minutes to spare, so the run-time item is off signoff/pending. After one more change to the Makefile's layout rules, `.ci/run` on a clean clone of 3d0328b on 8 cores passed in 19 min 53 s with 96 CPU minutes (5,744 s user and 32 s system time) and no process above 616 MB; the 25 minutes of e4144ca included 10 minutes in which the last two ripple decks ran alone.
 
 `make tolerance` at 832951f, with every leaf extracted, gave 512 five times at every corner at the decks' setting and at reltol 1e-5, at 49 to 51 CPU s a conversion and 208 to 221 MB (doc/tolerance.md and the last rows of the table below). The earlier rows are the history of the budget before the leaves were drawn. Their 276 to 294 CPU s a conversion were taken with six whole-converter runs and other work sharing the cores, and overstated the cost, as the design review found (R22): a clean-clone run of c678db9 alone on 8 cores took 17 minutes and 121 CPU minutes, and pinned to two cores 77 min 41 s and 152 CPU minutes.
 
