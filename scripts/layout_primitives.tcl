@@ -107,3 +107,12 @@ proc ring_tap {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
+
+# the cell saved and written as GDS into the folder LAYOUT_OUT
+proc write_layout {cell} {
+    global env
+    file mkdir $env(LAYOUT_OUT)
+    cd $env(LAYOUT_OUT)
+    save $cell
+    gds write $cell.gds
+}

@@ -313,8 +313,5 @@ dict for {net span} $spans {
 
 select top cell
 puts "$cell bbox [box values] width $total_width height $height tracks [llength [lsort -unique [dict values $track_of]]] of $track_count"
-file mkdir $env(LAYOUT_OUT)
-cd $env(LAYOUT_OUT)
-save $cell
-gds write $cell.gds
+write_layout $cell
 quit -noprompt

@@ -229,9 +229,6 @@ foreach {side axis} [list p "" n $mirror] {
 set layout_mirror ""
 port_label vsub metal1 -3.3 -3.3 -2.9 -2.9
 
-file mkdir $env(LAYOUT_OUT)
-cd $env(LAYOUT_OUT)
-save cdac
-gds write cdac.gds
+write_layout cdac
 extract all
 quit -noprompt

@@ -459,6 +459,5 @@ foreach net [concat $ports $internal] {
 
 select top cell
 puts "comparator bbox [box values]"
-save comparator
-gds write comparator.gds
+write_layout comparator
 quit -noprompt

@@ -159,8 +159,5 @@ port_label vsub metal1 -0.5 2.6 -0.3 2.8 ground
 
 select top cell
 puts "phases bbox [box values]"
-file mkdir $env(LAYOUT_OUT)
-cd $env(LAYOUT_OUT)
-save phases
-gds write phases.gds
+write_layout phases
 quit -noprompt

@@ -93,8 +93,5 @@ port_label vsub metal1 -0.15 -0.75 0.15 -0.45 ground
 
 select top cell
 puts "topswitch bbox [box values]"
-file mkdir $env(LAYOUT_OUT)
-cd $env(LAYOUT_OUT)
-save topswitch
-gds write topswitch.gds
+write_layout topswitch
 quit -noprompt
