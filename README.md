@@ -20,7 +20,7 @@ The capacitor DAC, the comparator, the bitswitch slices (one cell a group weight
 
 Figures come from transistor-level simulation at the corners typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C) and fast_hot (ff, 1.9 V, 125 C). Every leaf (cdac, the comparator, the ten bitswitch slices, topswitch, phases and the routed logic) enters every converter bench as its extracted netlist, while the top level joins them with estimated routes, substrate and decoupling, so a converter figure is "extracted leaves, schematic top level". Every row of the specification is met in the check runs below. signoff/pending, which CI prints, holds what is still open: the decision time at one crossing and the drawn top level.
 
-The table gives the figures of `.ci/run` on a clean clone of commit e4144ca with an empty HOME and the shared documents beside it, on 8 cores with one sign-off run a core (25 minutes, 123 CPU minutes), which ended SIGNOFF PASS for cdac, the comparator, topswitch, phases, the bitswitch slices, sar_logic and plumsar, with all rows met and the five planted faults caught. Pinned to two cores (`taskset -c 0,1 bash .ci/run`), a clean clone of bf93374, which differs from e4144ca only in documents and the Makefile's picture rule, passed in 53 min 41 s and 101 CPU minutes with the same verdicts, against CI's limit of 100 minutes on two cores. One recipe for the two layout rules of the Makefile was checked by `.ci/run` on a clean clone of 3d0328b on 8 cores: SIGNOFF PASS for all seven configurations in 19 min 53 s and 96 CPU minutes, with the converter figures of the table. The one later code change (a045e48) saves every layout through one drawing primitive. It rebuilds every layout unchanged, and was checked by the six leaf configurations, each SIGNOFF PASS, but not by a whole run. A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
+The table gives the figures of `.ci/run` on a clean clone of commit e4144ca with an empty HOME and the shared documents beside it, on 8 cores with one sign-off run a core (25 minutes, 123 CPU minutes), which ended SIGNOFF PASS for cdac, the comparator, topswitch, phases, the bitswitch slices, sar_logic and plumsar, with all rows met and the five planted faults caught. Pinned to two cores (`taskset -c 0,1 bash .ci/run`), a clean clone of bf93374, which differs from e4144ca only in documents and the Makefile's picture rule, passed in 53 min 41 s and 101 CPU minutes with the same verdicts, against CI's limit of 100 minutes on two cores. One recipe for the two layout rules of the Makefile was checked by `.ci/run` on a clean clone of 3d0328b on 8 cores: SIGNOFF PASS for all seven configurations in 19 min 53 s and 96 CPU minutes, with the converter figures of the table. The one later code change (a045e48) saves every layout through one drawing primitive. It rebuilds every layout unchanged, and `.ci/run` on a clean clone of ff05b20 on 8 cores passed with it (SIGNOFF PASS for all seven configurations). A single bench at one corner runs with `signoff sim signoff/plumsar.toml BENCH --corner CORNER`.
 
 doc/datasheet.md gives every row per corner with its view and run, power by supply, the areas of the drawn blocks, the linearity and spectrum plots and the figure of merit.
 
